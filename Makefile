@@ -7,9 +7,9 @@ export TMPDIR := /tmp
 CAL_RTL := rtl/cal.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim caps logic reset test check tone
+.PHONY: all cosim caps layout rules logic reset test check tone crossings
 
-all: cosim caps
+all: cosim caps layout
 
 cosim: build/cal.vvp
 
@@ -21,6 +21,16 @@ build/cal.vvp: rtl/cal_cosim.sv $(CAL_RTL)
 caps:
 	mkdir -p build/cells
 	$(PYTHON) scripts/capunits.py build/cells
+
+# integ2 drawn from the cell netlists; the png is committed, the gds is not
+layout: build/gds/integ2.gds
+
+build/gds/integ2.gds doc/integ2_layout.png &: scripts/layout_integ2.py cells/integ2.spice cells/ota.spice cells/trimdac.spice cells/strongarm.spice cells/tgate.spice cells/capa2.spice
+	$(PYTHON) scripts/layout_integ2.py build/gds/integ2.gds doc/integ2_layout.png
+
+# latch-up tie distance and wide-line spacing, measured apart from the kit's deck
+rules: layout
+	$(PYTHON) scripts/rules.py build/gds/integ2.gds
 
 build/logic/%.vvp: tests/logic/%.sv $(CAL_RTL)
 	mkdir -p build/logic
@@ -44,6 +54,6 @@ test:
 tone: all
 	$(SIGNOFF) sim signoff/pritone.toml tone --corner tt
 
-check: all test
+check: all test rules
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

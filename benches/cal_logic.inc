@@ -6,8 +6,23 @@ acal_inputs [clk en cal_ready_level cal_cmp_level] [cal_clk_d cal_en_d cal_ready
 acal_logic [cal_clk_d cal_en_d cal_ready_d cal_cmp_d]
 + [cal_rst_d cal_clr_d cal_cmpen_d cal_half_d cal_done_d
 + cal_trim5_d cal_trim4_d cal_trim3_d cal_trim2_d cal_trim1_d cal_trim0_d] cal_logic
-acal_outputs [cal_rst_d cal_clr_d cal_cmpen_d cal_half_d cal_done_d
-+ cal_trim5_d cal_trim4_d cal_trim3_d cal_trim2_d cal_trim1_d cal_trim0_d]
+* code override: from {untrim} on, the bench holds the dac at code 32 with half low, its first trial
+vcal_untrim cal_untrim_level 0 pwl(0 0 {untrim} 0 {untrim+1n} {dvdd})
+acal_untrim [cal_untrim_level] [cal_untrim_d] cal_adc
+acal_keep cal_untrim_d cal_keep_d cal_gate_inverter
+acal_half_gate [cal_half_d cal_keep_d] cal_half_q cal_gate_and
+acal_trim5_gate [cal_trim5_d cal_untrim_d] cal_trim5_q cal_gate_or
+acal_trim4_gate [cal_trim4_d cal_keep_d] cal_trim4_q cal_gate_and
+acal_trim3_gate [cal_trim3_d cal_keep_d] cal_trim3_q cal_gate_and
+acal_trim2_gate [cal_trim2_d cal_keep_d] cal_trim2_q cal_gate_and
+acal_trim1_gate [cal_trim1_d cal_keep_d] cal_trim1_q cal_gate_and
+acal_trim0_gate [cal_trim0_d cal_keep_d] cal_trim0_q cal_gate_and
+.model cal_gate_inverter d_inverter rise_delay=10p fall_delay=10p
+.model cal_gate_and d_and rise_delay=10p fall_delay=10p
+.model cal_gate_or d_or rise_delay=10p fall_delay=10p
+
+acal_outputs [cal_rst_d cal_clr_d cal_cmpen_d cal_half_q cal_done_d
++ cal_trim5_q cal_trim4_q cal_trim3_q cal_trim2_q cal_trim1_q cal_trim0_q]
 + [cal_rst_a cal_clr_a cal_cmpen_a cal_half_a cal_done_a
 + cal_trim5_a cal_trim4_a cal_trim3_a cal_trim2_a cal_trim1_a cal_trim0_a] cal_dac
 

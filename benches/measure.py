@@ -23,6 +23,15 @@ NOMINAL_A2 = -(1 - DAMPING)
 TRIMMED_LIMIT_MV = 1.0
 MIN_SWING = 0.3
 
+# tone fit and ring pole search
+TONE_HARMONICS = 5
+LONG_WINDOW_EXTRA_PERIODS = 2
+RING_SEARCH_F0 = 0.04
+RING_SEARCH_Q = 0.2
+RING_SEARCH_POINTS = 7
+RING_SEARCH_ROUNDS = 16
+FIT_RESIDUAL_LIMIT_DBC = -60
+
 
 class MeasureError(Exception):
     pass
@@ -110,13 +119,6 @@ def settled_level(sequence, a1=NOMINAL_A1, a2=NOMINAL_A2):
     return float(np.mean(drive)) / (1 - a1 - a2)
 
 
-def harmonic(sequence, cycles_per_record, order):
-    x = np.asarray(sequence, dtype=float)
-    n = np.arange(len(x))
-    phasor = np.sum(x * np.exp(-2j * math.pi * order * cycles_per_record * n / len(x)))
-    return 2 * abs(phasor) / len(x)
-
-
 def ring(path, count):
     time, signals = load(path, ["out", "clk", "done"])
     done = first_crossing(time, signals["done"], 0.5 * np.max(signals["done"]))
@@ -128,9 +130,62 @@ def ring(path, count):
             "cal_us": done * 1e6}
 
 
-def tone(path, frequency, periods):
-    time, signals = load(path, ["out", "in", "clk", "done"])
-    clock_period = np.median(np.diff(crossings(time, signals["clk"], 0.5 * np.max(signals["clk"]), False)))
+def nominal_ring():
+    """Natural frequency (radians a clock period) and Q of the nominal poles, as ring_fit gives them."""
+    radius = math.sqrt(-NOMINAL_A2)
+    sigma = -math.log(radius)
+    omega = math.hypot(sigma, math.acos(NOMINAL_A1 / (2 * radius)))
+    return omega, omega / (2 * sigma)
+
+
+def pole_pair(omega, q):
+    """Radius and angle of the poles of a ring with natural frequency omega and a Q."""
+    sigma = omega / (2 * q)
+    return math.exp(-sigma), math.sqrt(omega ** 2 - sigma ** 2)
+
+
+def tone_fit(sequence, per_period, poles=None):
+    """Phasors of harmonics 1 to TONE_HARMONICS and the rms left, fitted with DC and a free ring at the poles."""
+    x = np.asarray(sequence, dtype=float)
+    n = np.arange(len(x))
+    columns = [np.ones(len(x))]
+    for order in range(1, TONE_HARMONICS + 1):
+        phase = 2 * math.pi * order * n / per_period
+        columns += [np.cos(phase), np.sin(phase)]
+    if poles is not None:
+        radius, angle = poles
+        columns += [radius ** n * np.cos(angle * n), radius ** n * np.sin(angle * n)]
+    basis = np.column_stack(columns)
+    if len(x) < 2 * basis.shape[1]:
+        raise MeasureError(f"tone window of {len(x)} samples is too short for {basis.shape[1]} fitted terms")
+    coefficients, *_ = np.linalg.lstsq(basis, x, rcond=None)
+    phasors = coefficients[1:2 * TONE_HARMONICS:2] - 1j * coefficients[2:2 * TONE_HARMONICS + 1:2]
+    return phasors, float(np.sqrt(np.mean((x - basis @ coefficients) ** 2)))
+
+
+def ring_search(sequence, per_period):
+    """Poles near nominal whose ring, fitted with the tone, leaves the least residual."""
+    omega, q = nominal_ring()
+    bound = np.log1p([RING_SEARCH_F0, RING_SEARCH_Q])
+    span = bound.copy()
+    centre = np.zeros(2)
+    steps = np.linspace(-1, 1, RING_SEARCH_POINTS)
+
+    def poles(point):
+        return pole_pair(omega * math.exp(point[0]), q * math.exp(point[1]))
+
+    def left_over(point):
+        return tone_fit(sequence, per_period, poles(point))[1]
+
+    # zoom in on the best grid point; the residual is smooth and has one minimum across this range
+    for _ in range(RING_SEARCH_ROUNDS):
+        trials = [np.clip(centre + span * (a, b), -bound, bound) for a in steps for b in steps]
+        centre = min(trials, key=left_over)
+        span = span / 2
+    return poles(centre)
+
+
+def tone_window(time, signals, clock_period, frequency, periods):
     per_period = 1 / (frequency * clock_period)
     count = int(round(periods * per_period))
     if abs(count - periods * per_period) > 1e-3 * count:
@@ -138,23 +193,56 @@ def tone(path, frequency, periods):
     start = time[-1] - (count + 2) * clock_period
     instants = sample_instants(time, signals["clk"], start, count)
     output = sampled(time, signals["out"], instants)
-    tone_in = sampled(time, signals["in"], instants)
-    fundamental = harmonic(output, periods, 1)
-    reference = harmonic(tone_in, periods, 1)
-    if reference <= 0 or fundamental <= 0:
+    reference = tone_fit(sampled(time, signals["in"], instants), count / periods)[0][0]
+    phasors, left_over = tone_fit(output, count / periods, ring_search(output, count / periods))
+    if abs(reference) == 0 or abs(phasors[0]) == 0:
         raise MeasureError("no tone in the record")
-    distortion = sum(harmonic(output, periods, order) ** 2 for order in range(2, 6))
-    return {"gain_db": 20 * math.log10(fundamental / reference),
-            "out_vpp": 2 * fundamental,
-            "thd_tr_dbc": 10 * math.log10(max(distortion, 1e-30) / fundamental ** 2)}
+
+    # a window the model does not explain, such as one reaching back before the filter starts, gives no figures
+    residual_dbc = 20 * math.log10(max(left_over, 1e-30) * math.sqrt(2) / abs(phasors[0]))
+    if residual_dbc > FIT_RESIDUAL_LIMIT_DBC:
+        raise MeasureError(f"tone fit over the last {periods} periods leaves {residual_dbc:.1f} dBc unexplained")
+    return phasors, reference
+
+
+def distortion_dbc(phasors):
+    power = float(np.sum(np.abs(phasors[1:]) ** 2))
+    return 10 * math.log10(max(power, 1e-30) / abs(phasors[0]) ** 2)
+
+
+def tone(path, frequency, periods):
+    time, signals = load(path, ["out", "in", "clk", "done"])
+    clock_period = np.median(np.diff(crossings(time, signals["clk"], 0.5 * np.max(signals["clk"]), False)))
+    phasors, reference = tone_window(time, signals, clock_period, frequency, periods)
+    longer, _ = tone_window(time, signals, clock_period, frequency, periods + LONG_WINDOW_EXTRA_PERIODS)
+    return {"gain_db": 20 * math.log10(abs(phasors[0] / reference)),
+            "phase_deg": math.degrees(np.angle(phasors[0] / reference)),
+            "out_vpp": 2 * float(abs(phasors[0])),
+            "thd_tr_dbc": distortion_dbc(phasors),
+            "thd_tr_long_dbc": distortion_dbc(longer)}
 
 
 def offset(path, count):
-    time, signals = load(path, ["out", "clk", "done"])
+    time, signals = load(path, ["out", "clk", "done", "untrim"])
     done = first_crossing(time, signals["done"], 0.5 * np.max(signals["done"]))
-    instants = sample_instants(time, signals["clk"], done, count + 2)[2:]
+    untrim = first_crossing(time, signals["untrim"], 0.5 * np.max(signals["untrim"]))
+    clock_period = np.median(np.diff(crossings(time, signals["clk"], 0.5 * np.max(signals["clk"]), False)))
+    if untrim - done < (count + 1) * clock_period:
+        raise MeasureError(f"only {(untrim - done) / clock_period:.1f} clock periods from done to the override")
+
+    # trimmed: the last samples before the bench forces the first trial code
+    instants = sample_instants(time, signals["clk"], untrim - (count + 0.5) * clock_period, count)
+    if instants[-1] >= untrim:
+        raise MeasureError("trimmed window runs past the override")
     offset_mv = 1e3 * settled_level(sampled(time, signals["out"], instants))
-    figures = {"offset_mv": offset_mv}
+
+    # untrimmed: the last samples of the record
+    instants = sample_instants(time, signals["clk"], time[-1] - (count + 0.5) * clock_period, count)
+    if instants[0] <= untrim + clock_period:
+        raise MeasureError("untrimmed window starts within a clock period of the override")
+    untrimmed_mv = 1e3 * settled_level(sampled(time, signals["out"], instants))
+
+    figures = {"offset_mv": offset_mv, "offset_untrimmed_mv": untrimmed_mv}
     # a calibration that leaves more than the limit has not finished, however early done rose
     if abs(offset_mv) <= TRIMMED_LIMIT_MV:
         figures["cal_us"] = done * 1e6

@@ -34,6 +34,8 @@ cinput1n x1n 0 4.75p
 * wire
 cwire1p x1p 0 0.1p
 cwire1n x1n 0 0.1p
+cwireo1p f1p 0 10f
+cwireo1n f1n 0 10f
 rinput1p x1p bias1p 1e8
 rinput1n x1n bias1n 1e8
 cload1p out1p 0 7.3p
@@ -44,8 +46,11 @@ cshort1 cmfb1 0 1e-18
 
 * ota2: cb feedback, c2 on the input node, 4 pF load, trim dac at the middle code
 xota2 g2p g2n out2p out2n f2p f2n cmfb2 ib2 vcmo phi1 phi1b phi2 phi2b avdd 0 ota
-xdac2 0 0 0 0 0 high 0 f2p f2n ibdac2 avdd 0 trimdac
-ibiasdac2 ibdac2 0 10u
+xdac2 0 0 0 0 0 high 0 f2p f2n ibdac2 pbias avdd 0 trimdac
+* the dac's step follows the bias core, so the dac takes its current and pbias from a bias block
+xbias avdd 0 vcmobias vcmibias ibdac2 ibspare1 ibspare2 pbias ready bias
+xspare1 ibspare1 ibspare1 avdd avdd sg13_lv_pmos w=20u l=2u ng=4
+xspare2 ibspare2 ibspare2 avdd avdd sg13_lv_pmos w=20u l=2u ng=4
 vprobe2p g2p x2p dc 0 ac 0
 vprobe2n g2n x2n dc 0 ac 0 180
 iinject2p 0 x2p dc 0 ac 0

@@ -1,19 +1,6 @@
 pritone held in reset with an ota1 offset, vcmo against its value without the offset
-.options num_threads=1 cshunt=1e-16 method=gear reltol=1e-4
-.include $ROOT/cells/integ1.spice
-.include $ROOT/cells/integ2.spice
-.include $ROOT/cells/pritone.spice
-
-vvss vss 0 0
-vavdd avdd_s 0 pwl(0 0 2u {vdd})
-ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 pwl(0 0 2u {dvdd})
-rdvdd dvdd_s dvdd 1
-
-* clock through a kit buffer on dvdd
-vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 487.28125n 976.5625n)
-rclk clk_s clk_a 50
-xclkbuf clk clk_a dvdd vss sg13g2_buf_1
+.param ramp=2u move=1 vdd_after={vdd}
+.include $ROOT/benches/filter.inc
 
 * logic in reset: rst and clr high, comparator clock off, code zero
 xrstbuf rst dvdd dvdd vss sg13g2_buf_1
@@ -30,14 +17,6 @@ xtrimbuf5 trim5 vss dvdd vss sg13g2_buf_1
 * inputs at the front end's common mode
 binp inp_s 0 v=v(avdd)/2
 binn inn_s 0 v=v(avdd)/2
-rinp inp_s inp 200
-rinn inn_s inn 200
-
-xdut inp inn outp outn vcm clk rst clr cmpen half trim0 trim1 trim2 trim3 trim4 trim5 cmp ready avdd vss pritone
-
-cloadp outp vss 1p
-cloadn outn vss 1p
-cloadv vcm vss 10p
 
 .save v(vcm) v(outp) v(outn) i(vavdd)
 .control

@@ -9,7 +9,7 @@ vss vss 0 0
 
 * bias under test, own supply current sensed
 vsense avdd avddbias 0
-xbias avddbias vss vcmo vcmi ib1 ib2 ib3 ready bias
+xbias avddbias vss vcmo vcmi ib1 ib2 ib3 pbias ready bias
 
 * consumers: ota1, ota2 and trim dac diodes
 vload1 avdd load1 0

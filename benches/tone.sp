@@ -1,42 +1,19 @@
 pritone whole filter with a tone at the centre frequency
-.options num_threads=1 cshunt=1e-16 method=gear reltol=5e-4 abstol=1e-10 vntol=1e-5
-.include $ROOT/cells/integ1.spice
-.include $ROOT/cells/integ2.spice
-.include $ROOT/cells/pritone.spice
+.param ramp=2u move=1 vdd_after={vdd} untrim=1
+.include $ROOT/benches/filter.inc
 .include $ROOT/benches/cal_logic.inc
-
-* supplies ramp from zero with en, through their source resistance
-vvss vss 0 0
-vavdd avdd_s 0 pwl(0 0 2u {vdd})
-ravdd avdd_s avdd 1
-vdvdd dvdd_s 0 pwl(0 0 2u {dvdd})
-rdvdd dvdd_s dvdd 1
-ven en_s 0 pwl(0 0 2u {dvdd})
-ren en_s en 1k
-
-* clock through a kit buffer on dvdd
-vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n 487.28125n 976.5625n)
-rclk clk_s clk_a 50
-xclkbuf clk clk_a dvdd vss sg13g2_buf_1
 
 * tone for 0.6 vpp differential out; common mode follows avdd/2 as the front end's does
 binp inp_s 0 v=v(avdd)/2 + 0.0375*sin(6.283185307*32000*time)
 binn inn_s 0 v=v(avdd)/2 - 0.0375*sin(6.283185307*32000*time)
-rinp inp_s inp 200
-rinn inn_s inn 200
-
-xdut inp inn outp outn vcm clk rst clr cmpen half trim0 trim1 trim2 trim3 trim4 trim5 cmp ready avdd vss pritone
-
-* loads: 1 pf on each output, 10 pf on vcm
-cloadp outp vss 1p
-cloadn outn vss 1p
-cloadv vcm vss 10p
 
 .save v(outp) v(outn) v(inp) v(inn) v(clk) v(done) i(vavdd) i(vdvdd)
 .control
-tran 50n 250u
-meas tran iavdd avg i(vavdd) from=187.5u to=250u
-meas tran idvdd avg i(vdvdd) from=187.5u to=250u
+* the measure fits the filter's own ring out, so the record ends four tone periods after 35 us
+tran 50n 160u
+rusage all
+meas tran iavdd avg i(vavdd) from=97.5u to=160u
+meas tran idvdd avg i(vdvdd) from=97.5u to=160u
 let idd = -1e6*(iavdd + idvdd)
 echo "idd_ua = $&idd"
 wrdata tone.txt v(outp)-v(outn) v(inp)-v(inn) v(clk) v(done)

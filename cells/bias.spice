@@ -1,4 +1,4 @@
-.subckt bias avdd vss vcmo vcmi ib1 ib2 ib3 ready
+.subckt bias avdd vss vcmo vcmi ib1 ib2 ib3 pbias ready
 * the kit computes junction areas when as=0, so as/ad/ps/pd are left out
 
 * constant-gm core

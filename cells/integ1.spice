@@ -78,9 +78,11 @@ xvgrn vgn rsta vcmi vss sg13_lv_nmos w=2u l=0.13u
 xshort outp outn rsta rstb avdd vss tgate wn=10u wp=10u
 xshort1 o1p o1n rsta rstb avdd vss tgate wn=4u wp=4u
 
-* wire
+* wire, ota1's own first stage and outputs included
 cwvgp vgp vss 20f
 cwvgn vgn vss 20f
-cwop outp vss 50f
-cwon outn vss 50f
+cwop outp vss 70f
+cwon outn vss 70f
+cwo1p o1p vss 10f
+cwo1n o1n vss 10f
 .ends

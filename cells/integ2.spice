@@ -1,4 +1,4 @@
-.subckt integ2 v1p v1n v2p v2n vcmo vcmi ib ibdac rst clr trim0 trim1 trim2 trim3 trim4 trim5 half cmpclk cmp phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb avdd vss
+.subckt integ2 v1p v1n v2p v2n vcmo vcmi ib ibdac pbias rst clr trim0 trim1 trim2 trim3 trim4 trim5 half cmpclk cmp phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb avdd vss
 * junction areas: as=0 lets the kit compute them from w and ng
 
 * reset buffer
@@ -53,7 +53,7 @@ xclin clrp1 clrp1b vss vss sg13_lv_nmos w=2u l=0.13u
 
 * ota2 and its trim dac
 xota wgp wgn v2p v2n o1p o1n cmfb ib vcmo phi1 phi1b phi2 phi2b avdd vss ota
-xdac trim0 trim1 trim2 trim3 trim4 trim5 half o1p o1n ibdac avdd vss trimdac
+xdac trim0 trim1 trim2 trim3 trim4 trim5 half o1p o1n ibdac pbias avdd vss trimdac
 
 * capacitor array: the p side of c2 lands on wgn and moves v2p
 xcap c2bp c2tp c2bn c2tn v2p cbtp v2n cbtn capa2
@@ -84,10 +84,4 @@ xclr1 o1p o1n clrp1 clrp1b avdd vss tgate wn=4u wp=4u
 
 * comparator on v2
 xcmp v2p v2n cmpclk cmp cmpb avdd vss strongarm
-
-* wire
-cwgp wgp vss 20f
-cwgn wgn vss 20f
-cwop v2p vss 50f
-cwon v2n vss 50f
 .ends

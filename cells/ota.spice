@@ -46,13 +46,6 @@ xcascoden outn cascodegate cascoden vss sg13_lv_nmos w=20u l=0.5u ng=4
 xsourcep outp ibias avdd avdd sg13_lv_pmos w=100u l=4u ng=10
 xsourcen outn ibias avdd avdd sg13_lv_pmos w=100u l=4u ng=10
 
-* wire
-cwiretail tail vss 10f
-cwireo1p o1p vss 10f
-cwireo1n o1n vss 10f
-cwireoutp outp vss 20f
-cwireoutn outn vss 20f
-
 * miller compensation
 * 2 pF: 8 MHz with the pair gm at a sampled noise still near the pair's own
 xmillerp outp zerop cap_cmim w=36.5u l=36.5u

@@ -1,4 +1,4 @@
-.subckt trimdac b0 b1 b2 b3 b4 b5 half o1p o1n ibias avdd vss
+.subckt trimdac b0 b1 b2 b3 b4 b5 half o1p o1n ibias pbias avdd vss
 * the kit computes junction areas when as=0, so as/ad/ps/pd are left out
 
 * bias
@@ -8,10 +8,12 @@ xbiasdiode ibias ibias avdd avdd sg13_lv_pmos w=20u l=2u ng=4
 xreplicatail replicatail ibias avdd avdd sg13_lv_pmos w=5u l=2u ng=1
 
 * step voltage
-* 1 of 94 resistor squares across avdd, near 13 mV at 1.2 V, centred at avdd/4 like the ota2 inputs
-xdividertop avdd upper vss rhigh w=0.5u l=380u b=0
-xdividerstep upper lower vss rhigh w=0.5u l=5.45u b=0
-xdividerbottom lower vss vss rhigh w=0.5u l=125u b=0
+* a copy of the core current into rhigh: the core current is ptat over rppd and rhigh falls
+* with temperature, so the step follows neither avdd nor, to first order, temperature
+xstepsource upper pbias avdd avdd sg13_lv_pmos w=8u l=4u ng=1
+xstepresistor upper lower vss rhigh w=2u l=4.8u b=0
+* puts the replica gates near vcmi, where the ota2 pair sits
+xstepbottom lower vss vss rhigh w=0.5u l=21u b=0
 
 * replica of the ota2 pair
 * the ota2 pair device at 1/4 width, so it runs at the same current density and gm over current
@@ -136,13 +138,6 @@ xbit5unit32 bit5 unitgate avdd avdd sg13_lv_pmos w=1u l=8u ng=1
 * half unit: two units in series
 xhalfupper halfmid unitgate avdd avdd sg13_lv_pmos w=1u l=8u ng=1
 xhalflower bithalf unitgate halfmid avdd sg13_lv_pmos w=1u l=8u ng=1
-
-* wire
-cwireunitgate unitgate vss 50f
-cwirebit5 bit5 vss 20f
-cwirebit4 bit4 vss 10f
-cwireo1p o1p vss 20f
-cwireo1n o1n vss 20f
 .ends
 
 .subckt trimdacbuffer input bar true avdd vss

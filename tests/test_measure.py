@@ -105,22 +105,166 @@ def test_tone_with_swapped_input_and_output(tmp_path):
     assert measure.tone(str(path), 32e3, 2)["gain_db"] == pytest.approx(-20 * math.log10(4), abs=0.01)
 
 
-def test_offset_mean(tmp_path):
+def ringing_tone(cycles=160, scale=1.0, start=0):
+    """Tone of 0.6 Vpp with a -70 dBc 2nd and -80 dBc 3rd on a ring at f0 1 % high and Q 5 % low of nominal."""
+    n = np.arange(cycles)
+    phase = 2 * math.pi * n / 32
+    omega, q = measure.nominal_ring()
+    ring = resonator(1.01 * omega / (2 * math.pi * CLOCK), 0.95 * q, cycles, amplitude=0.2)
+    harmonics = 10 ** (-70 / 20) * np.sin(2 * phase + 1.1) + 10 ** (-80 / 20) * np.sin(3 * phase - 0.7)
+    output = 0.3 * (np.sin(phase + 0.4) + harmonics) + ring + np.random.default_rng(7).normal(0, 3e-6, cycles)
+    return np.where(n < start, 0.0, scale * output)
+
+
+def write_tone(path, output, input_sign=1.0):
+    tone_in = input_sign * 0.075 * np.sin(2 * math.pi * np.arange(len(output)) / 32)
+    write_record(path, [held(output, 0.0), held(tone_in, 0.0), clock_wave, lambda t: 0 * t], len(output))
+
+
+def window_only_thd(window, periods):
+    spectrum = np.abs(np.fft.rfft(window))
+    return 10 * math.log10(np.sum(spectrum[[2 * periods, 3 * periods, 4 * periods, 5 * periods]] ** 2)
+                           / spectrum[periods] ** 2)
+
+
+TRUE_THD_DBC = 10 * math.log10(1e-7 + 1e-8)
+
+
+def test_tone_with_ring_reads_true_figures_over_both_windows(tmp_path, monkeypatch, capsys):
+    output = ringing_tone()
+    write_tone(tmp_path / "tone.txt", output)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["tone", "tone.txt", "--tone-periods", "2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = {name: float(value) for name, value in printed.items()}
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
+    assert figures["phase_deg"] == pytest.approx(math.degrees(0.4), abs=0.1)
+    assert figures["out_vpp"] == pytest.approx(0.6, rel=1e-3)
+    assert figures["thd_tr_dbc"] == pytest.approx(TRUE_THD_DBC, abs=0.3)
+    assert figures["thd_tr_long_dbc"] == pytest.approx(TRUE_THD_DBC, abs=0.3)
+    assert figures["thd_tr_long_dbc"] == pytest.approx(figures["thd_tr_dbc"], abs=0.3)
+
+    # the window-only reading of the same two periods takes the ring for distortion
+    assert window_only_thd(output[-66:-2], 2) > TRUE_THD_DBC + 10
+
+
+def test_tone_fit_reads_each_harmonic():
+    window = ringing_tone()[-66:-2]
+    phasors, _ = measure.tone_fit(window, 32, measure.ring_search(window, 32))
+    harmonics_dbc = 20 * np.log10(np.abs(phasors[1:]) / np.abs(phasors[0]))
+    assert harmonics_dbc[0] == pytest.approx(-70, abs=0.3)
+    assert harmonics_dbc[1] == pytest.approx(-80, abs=0.5)
+    assert np.all(harmonics_dbc[2:] < -100)
+
+
+def test_ring_search_needed_off_nominal():
+    window = ringing_tone()[-130:-2]
+    omega, q = measure.nominal_ring()
+    nominal, nominal_left = measure.tone_fit(window, 32, measure.pole_pair(omega, q))
+    assert 20 * math.log10(nominal_left * math.sqrt(2) / abs(nominal[0])) > measure.FIT_RESIDUAL_LIMIT_DBC
+    assert abs(20 * math.log10(abs(nominal[1] / nominal[0])) + 70) > 2
+
+    poles = measure.ring_search(window, 32)
+    searched, searched_left = measure.tone_fit(window, 32, poles)
+    assert poles == pytest.approx(measure.pole_pair(1.01 * omega, 0.95 * q), rel=1e-4)
+    assert 20 * math.log10(searched_left * math.sqrt(2) / abs(searched[0])) < -90
+    assert 20 * math.log10(abs(searched[1] / searched[0])) == pytest.approx(-70, abs=0.3)
+
+
+def test_tone_gain_doubled(tmp_path):
+    write_tone(tmp_path / "tone.txt", ringing_tone(scale=2.0))
+    figures = measure.tone(str(tmp_path / "tone.txt"), 32e3, 2)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(8), abs=0.01)
+    assert figures["thd_tr_dbc"] == pytest.approx(TRUE_THD_DBC, abs=0.3)
+
+
+def test_tone_input_sign_swapped(tmp_path):
+    write_tone(tmp_path / "tone.txt", ringing_tone(), input_sign=-1.0)
+    figures = measure.tone(str(tmp_path / "tone.txt"), 32e3, 2)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
+    assert figures["phase_deg"] == pytest.approx(math.degrees(0.4) - 180, abs=0.1)
+
+
+def test_tone_window_before_filter_start_fails(tmp_path):
+    write_tone(tmp_path / "tone.txt", ringing_tone(start=40))
+    with pytest.raises(measure.MeasureError, match="unexplained"):
+        measure.tone(str(tmp_path / "tone.txt"), 32e3, 2)
+
+
+def test_tone_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.tone(str(tmp_path / "absent.txt"), 32e3, 2)
+
+
+def test_tone_garbled_file_fails(tmp_path):
+    path = tmp_path / "tone.txt"
+    write_tone(path, ringing_tone())
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.tone(str(path), 32e3, 2)
+
+
+def offset_record(path, trimmed, untrimmed, done=9.5, untrim=60.5, cycles=90):
+    write_record(path, [lambda t: np.where(t > untrim * CLOCK, untrimmed,
+                                           np.where(t > (done + 0.5) * CLOCK, trimmed, 0.02)),
+                        clock_wave,
+                        lambda t: np.where(t > done * CLOCK, 1.2, 0.0),
+                        lambda t: np.where(t > untrim * CLOCK, 1.2, 0.0)], cycles)
+
+
+def test_offset_trimmed_and_untrimmed(tmp_path):
     path = tmp_path / "offset.txt"
-    write_record(path, [lambda t: np.where(t > 10 * CLOCK, -0.4e-3, 0.02), clock_wave,
-                        lambda t: np.where(t > 9.5 * CLOCK, 1.2, 0.0)], 90)
-    figures = measure.offset(str(path), 64)
+    offset_record(path, -0.4e-3, 4.7e-3)
+    figures = measure.offset(str(path), 12)
     assert figures["offset_mv"] == pytest.approx(-0.4, abs=1e-6)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(4.7, abs=1e-6)
     assert figures["cal_us"] == pytest.approx(9.5 * CLOCK * 1e6, abs=0.02)
+
+
+def test_offset_windows_not_swapped(tmp_path):
+    path = tmp_path / "offset.txt"
+    offset_record(path, 0.3e-3, -6.1e-3)
+    figures = measure.offset(str(path), 12)
+    assert figures["offset_mv"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(-6.1, abs=1e-6)
+
+
+def test_offset_settled_from_a_ring(tmp_path):
+    path = tmp_path / "offset.txt"
+    ring = resonator(32e3, 4.0, 200, amplitude=0.05)
+
+    def output(t):
+        n = np.floor(t / CLOCK).astype(int)
+        trimmed = np.where(n >= 10, 0.5e-3 + ring[np.clip(n - 10, 0, 199)] * 0, 0.02)
+        return np.where(n >= 60, -3e-3 + 0.01 * ring[np.clip(n - 60, 0, 199)], trimmed)
+    write_record(path, [output, clock_wave, lambda t: np.where(t > 9.5 * CLOCK, 1.2, 0.0),
+                        lambda t: np.where(t > 60.2 * CLOCK, 1.2, 0.0)], 80)
+    figures = measure.offset(str(path), 12)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(-3.0, abs=0.05)
 
 
 def test_offset_over_limit_withholds_cal_time(tmp_path):
     path = tmp_path / "offset.txt"
-    write_record(path, [lambda t: np.where(t > 10 * CLOCK, 1.6e-3, 0.02), clock_wave,
-                        lambda t: np.where(t > 9.5 * CLOCK, 1.2, 0.0)], 90)
-    figures = measure.offset(str(path), 64)
+    offset_record(path, 1.6e-3, 1.6e-3)
+    figures = measure.offset(str(path), 12)
     assert figures["offset_mv"] == pytest.approx(1.6, abs=1e-6)
     assert "cal_us" not in figures
+
+
+def test_offset_override_too_early_fails(tmp_path):
+    path = tmp_path / "offset.txt"
+    offset_record(path, 0.1e-3, 3e-3, untrim=16.5)
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(path), 12)
+
+
+def test_offset_no_override_fails(tmp_path):
+    path = tmp_path / "offset.txt"
+    offset_record(path, 0.1e-3, 3e-3, untrim=1000)
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(path), 12)
 
 
 def test_missing_file_fails(tmp_path):
@@ -132,7 +276,7 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "bad.txt"
     path.write_text("0 1 2\n1 oops 3\n")
     with pytest.raises(measure.MeasureError):
-        measure.offset(str(path), 64)
+        measure.offset(str(path), 12)
 
 
 def test_wrong_columns_fail(tmp_path):

@@ -1,0 +1,459 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import klayout.lay as lay
+import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "integ2"
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rhigh": "rhigh", "rppd": "rppd"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# wiring pitches in nm
+TRACK, TRACK_WIDTH, STUB, VIA = 500, 200, 200, 190
+RUN_GAP, ITEM_GAP, ROW_GAP, TAP_REACH = 2400, 800, 600, 32000
+CAP_PITCH = 14500
+INNER = ["o1p", "o1n"]
+
+
+# netlist
+
+def value(text, scope):
+    text = text.strip("{}'\"")
+    if text in scope:
+        return scope[text]
+    number = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    return float(number[1]) * SCALE.get(number[2], 1)
+
+
+def read_subcircuits(path):
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = found[words[1]] = {"ports": [word for word in words[2:] if "=" not in word],
+                                         "defaults": dict(word.split("=", 1) for word in words[2:] if "=" in word), "body": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0].lower().startswith("x"):
+            current["body"].append(words)
+    return found
+
+
+def flatten(library, name, nets, params, prefix, devices):
+    cell = library[name]
+    scope = {key: value(text, {}) for key, text in cell["defaults"].items()} | params
+    local = dict(zip(cell["ports"], nets))
+    for words in cell["body"]:
+        split = next((at for at, word in enumerate(words) if "=" in word), len(words))
+        model, terminals = words[split - 1], [local.get(net, prefix + net) for net in words[1:split - 1]]
+        given = {key.lower(): value(text, scope) for key, text in (word.split("=", 1) for word in words[split:])}
+        if model in MODELS:
+            devices.append({"name": prefix + words[0], "kind": MODELS[model], "nets": terminals, **given})
+            continue
+        if model not in library:
+            library.update(read_subcircuits(ROOT / "cells" / f"{model}.spice"))
+        flatten(library, model, terminals, given, f"{prefix}{words[0]}/", devices)
+
+
+def read_design():
+    library = read_subcircuits(ROOT / "cells" / f"{TOP}.spice")
+    ports = library[TOP]["ports"]
+    devices = []
+    flatten(library, TOP, ports, {}, "", devices)
+    return ports, devices
+
+
+# geometry
+
+def nm(meters):
+    return 5 * round(meters * 1e9 / 5)
+
+
+def size(meters):
+    return f"{round(meters * 1e6, 4):g}u"
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(TOP)
+        self.layers = {name: self.layout.layer(number, purpose) for name, (number, purpose) in {
+            "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+            "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+            "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "nBuLay": (32, 0), "Metal4.pin": (50, 2), "Metal4.label": (50, 25)}.items()}
+        self.variants = {}
+
+    def box(self, layer, left, bottom, right, top):
+        self.top.shapes(self.layers[layer]).insert(db.Box(left, bottom, right, top))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layers[layer]).insert(db.Text(text, db.Trans(x, y)))
+
+    def variant(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.variants[key]
+
+    def shapes(self, cell, layer):
+        return sorted((polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(self.layers[layer])).merged().each()),
+                      key=lambda box: box.left)
+
+
+class Tile:
+    """One PCell instance with its own additions; pins are (net, x, y, stub layer)."""
+
+    def __init__(self, kind, body, left, right, bottom, top, pins, draw, well=None):
+        self.kind, self.body, self.pins, self.draw, self.well = kind, body, pins, draw, well
+        self.left, self.right, self.bottom, self.top = left, right, bottom, top
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+
+def mos_tile(drawing, device, fingers, width):
+    kind, (drain, gate, source, body) = device["kind"], device["nets"]
+    cell = drawing.variant(kind, {"w": size(width), "l": size(device["l"]), "ng": fingers})
+    active = drawing.shapes(cell, "Activ")
+    active = db.Box(min(box.left for box in active), 0, max(box.right for box in active), max(box.top for box in active))
+    strips = [box for box in drawing.shapes(cell, "Metal1") if box.bottom >= active.bottom and box.top <= active.top]
+    polys = drawing.shapes(cell, "GatPoly")
+    top, gate_x = active.top, active.left - 550
+    pins = [(source if at % 2 == 0 else drain, strip.center().x, top - 145, "Metal2") for at, strip in enumerate(strips)]
+    pins.append((gate, gate_x, top + 470, "Metal2"))
+
+    def draw(x, y):
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+        for strip in strips:
+            middle = x + strip.center().x
+            drawing.box("Metal1", middle - 105, y + top - 290, middle + 105, y + top + 150)
+            drawing.square("Via1", middle, y + top - 145, 95)
+        for poly in polys:
+            drawing.box("GatPoly", x + poly.left, y + poly.top - 10, x + poly.right, y + top + 620)
+        drawing.box("GatPoly", x + gate_x - 150, y + top + 320, x + polys[-1].right, y + top + 620)
+        drawing.square("Cont", x + gate_x, y + top + 470, 80)
+        drawing.box("Metal1", x + gate_x - 145, y + top + 325, x + gate_x + 145, y + top + 655)
+        drawing.square("Via1", x + gate_x, y + top + 470, 95)
+
+    return Tile(kind, body, gate_x - 300, active.right + 310, -310, top + 660, pins, draw, body if kind == "pmos" else None)
+
+
+def tap_tile(drawing, kind, net, height):
+    cell = drawing.variant("ntap1" if kind == "pmos" else "ptap1", {"w": "1u", "l": size(height * 1e-9)})
+    via = height - 180 - 145
+
+    def draw(x, y):
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+        drawing.square("Via1", x + 500, y + via, 95)
+
+    return Tile("tap", net, -300, 1300, -300, height + 300, [(net, 500, via, "Metal2")], draw, net if kind == "pmos" else None)
+
+
+def resistor_tile(drawing, device):
+    cell = drawing.variant(device["kind"], {"w": size(device["w"]), "l": size(device["l"]), "b": 0})
+    heads = sorted(drawing.shapes(cell, "Metal1"), key=lambda box: box.bottom)
+    turn = db.Trans(db.Trans.R90, cell.bbox().top + 300, 0)
+    heads = [turn * head for head in heads]
+    pins = [(net, head.center().x, head.center().y, "Metal2") for net, head in zip(device["nets"], heads)]
+
+    def draw(x, y):
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y) * turn))
+        for head in heads:
+            drawing.square("Via1", x + head.center().x, y + head.center().y, 95)
+
+    box = turn * cell.bbox()
+    return Tile("res", None, box.left - 300, box.right + 300, box.bottom - 300, box.top + 300, pins, draw)
+
+
+def cap_tile(drawing, width, length, top_net, bottom_net):
+    cell = drawing.variant("cmim", {"w": size(width), "l": size(length)})
+    edge, height = nm(width), nm(length)
+
+    # the top plate leaves on a TopMetal1 tab and drops through TopVia1 to a Metal5 island clear of the bottom plate
+    def draw(x, y):
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+        drawing.box("Metal5", x + 1000, y + height + 500, x + 2000, y + height + 2140)
+        drawing.square("Via4", x + 1500, y + height + 1640, 95)
+        drawing.box("TopMetal1", x + edge - 2680, y + height - 860, x + edge - 1040, y + height + 2390)
+        drawing.box("Metal5", x + edge - 2360, y + height + 1140, x + edge - 1360, y + height + 2140)
+        drawing.square("TopVia1", x + edge - 1860, y + height + 1640, 210)
+        drawing.square("Via4", x + edge - 1860, y + height + 1640, 95)
+
+    pins = [(bottom_net, 1500, height + 1640, "Metal4"), (top_net, edge - 1860, height + 1640, "Metal4")]
+    return Tile("cap", None, -600, edge + 600, -600, height + 2390, pins, draw)
+
+
+# placement
+
+def segments(drawing, device, parts=None):
+    if device["kind"] in ("rhigh", "rppd"):
+        return [resistor_tile(drawing, device)]
+    if device["kind"] == "cmim":
+        return [cap_tile(drawing, device["w"], device["l"], *device["nets"])]
+    fingers = int(device.get("ng", 1))
+    finger = device["w"] / fingers
+    # wide devices split so that each segment fits between two ties
+    if parts is None:
+        most = max(1, int((TAP_REACH - 2000) * 1e-9 // (device["l"] + 0.38e-6)))
+        parts = [min(most, fingers - done) for done in range(0, fingers, most)]
+    elif parts > fingers:
+        finger = device["w"] / parts
+        parts = [1] * parts
+    else:
+        parts = [fingers // parts] * parts
+    return [mos_tile(drawing, device, count, finger * count) for count in parts]
+
+
+def pack(drawing, tiles, width=None):
+    """Rows of tiles left to right; each run of one well kind and body net gets taps at its ends and within TAP_REACH."""
+    runs = []
+    for tile in tiles:
+        if runs and (runs[-1][0].kind, runs[-1][0].body) == (tile.kind, tile.body):
+            runs[-1].append(tile)
+        else:
+            runs.append([tile])
+    rows, row, x, tapped, taps, heights = [], [], 0, 0, [], []
+
+    # ties span their whole run: a short ntap at the end of a tall well leaves an nbulay notch (NBL.a)
+    def tap(kind, net):
+        nonlocal x, tapped
+        taps.append((row, len(row), kind, net, len(heights) - 1))
+        row.append((x + 300, None))
+        x += 1600 + ITEM_GAP
+        tapped = x
+
+    for run in runs:
+        kind, body = run[0].kind, run[0].body
+        mos = kind in ("nmos", "pmos")
+
+        # inner ties cut the run by count, so a symmetric sequence such as abba keeps its symmetry
+        parts = math.ceil(sum(tile.width + ITEM_GAP for tile in run) / TAP_REACH)
+        cuts = {round(len(run) * part / parts) for part in range(1, parts)} - {0} if mos else set()
+        if width and row and x + RUN_GAP + (1600 + ITEM_GAP) * mos + run[0].width > width:
+            rows.append(row)
+            row, x = [], 0
+        x += RUN_GAP if row else 0
+        heights.append(1000)
+        if mos:
+            tap(kind, body)
+        for at, tile in enumerate(run):
+            if at and width and x + tile.width > width:
+                if mos:
+                    tap(kind, body)
+                rows.append(row)
+                row, x = [], 0
+                heights.append(1000)
+                if mos:
+                    tap(kind, body)
+            elif mos and x > tapped and (at in cuts or x + tile.width - tapped > TAP_REACH):
+                tap(kind, body)
+            heights[-1] = max(heights[-1], tile.top - 660)
+            row.append((x - tile.left, tile))
+            x += tile.width + ITEM_GAP
+        if mos:
+            tap(kind, body)
+    rows.append(row)
+    for where, at, kind, net, group in taps:
+        where[at] = (where[at][0], tap_tile(drawing, kind, net, heights[group]))
+    return rows
+
+
+def centroid(rows, columns, groups, spare="spare"):
+    """Slot -> group label, common-centroid: point-symmetric pairs, handed out by how far each group lags its share."""
+    slots = {(r, c) for r in range(rows) for c in range(columns)}
+    counts, placed = dict(groups), {}
+    total = sum(counts.values())
+    counts[spare] = rows * columns - total
+    odd = [label for label, count in counts.items() if count % 2]
+    if rows % 2 and columns % 2:
+        centre = min(odd, key=lambda label: counts[label])
+        placed[(rows // 2, columns // 2)] = centre
+        counts[centre] -= 1
+        odd.remove(centre)
+    pairs = sorted({min(slot, (rows - 1 - slot[0], columns - 1 - slot[1])) for slot in slots - placed.keys()},
+                   key=lambda slot: (math.hypot(slot[0] - (rows - 1) / 2, slot[1] - (columns - 1) / 2),
+                                     math.atan2(slot[0] - (rows - 1) / 2, slot[1] - (columns - 1) / 2)))
+    mixed = list(zip(odd[::2], odd[1::2]))
+    for first, second in mixed:
+        counts[first] -= 1
+        counts[second] -= 1
+    shares = {label: count // 2 for label, count in counts.items() if label != spare}
+    order, given = [], dict.fromkeys(shares, 0)
+    pair_total = sum(shares.values())
+    for at in range(pair_total):
+        label = max(shares, key=lambda label: (shares[label] * (at + 1) / pair_total - given[label], shares[label]))
+        given[label] += 1
+        order.append((label, label))
+    order = mixed + order + [(spare, spare)] * (len(pairs) - len(order) - len(mixed))
+    for slot, (first, second) in zip(pairs, order):
+        placed[slot] = first
+        placed[(rows - 1 - slot[0], columns - 1 - slot[1])] = second
+    return placed
+
+
+def grid_shape(count, wide):
+    columns = max(2, math.ceil(math.sqrt(count * wide)))
+    return math.ceil(count / columns), columns
+
+
+def main(gds_path, png_path):
+    ports, devices = read_design()
+    drawing = Drawing()
+    by_name = {device["name"]: device for device in devices}
+
+    # capacitor array in a ring of dummies
+    units = [device for device in devices if device["kind"] == "cmim" and device["name"].startswith("xcap/")]
+    side = units[0]["w"]
+    groups = {}
+    for device in units:
+        groups.setdefault(tuple(device["nets"]), []).append(device)
+    rows, columns = grid_shape(len(units), 1)
+    rows += rows % 2
+    columns += columns % 2
+    slots = centroid(rows, columns, {label: len(members) for label, members in groups.items()})
+    ground = ports[-1]
+    cap_rows = []
+    for r in range(-1, rows + 1):
+        row = []
+        for c in range(-1, columns + 1):
+            label = slots.get((r, c), "spare")
+            row.append(((c + 1) * CAP_PITCH + 600, cap_tile(drawing, side, side, *((ground, ground) if label == "spare" else label))))
+        cap_rows.append(row)
+    placed = set(device["name"] for device in units)
+
+    # unit current sources of the trim dac
+    sources = [device for device in devices if re.search(r"/x(bit\d+unit\d+|half(upper|lower))$", device["name"])]
+    unit_groups = {}
+    for device in sources:
+        unit_groups.setdefault(device["nets"][0], []).append(device)
+    unit_rows, unit_columns = grid_shape(len(sources), 2.6)
+    unit_slots = centroid(unit_rows, unit_columns, {net: len(members) for net, members in unit_groups.items()})
+    source_rows = []
+    for r in range(unit_rows):
+        tiles = []
+        for c in range(unit_columns):
+            label = unit_slots[(r, c)]
+            if label == "spare":
+                continue
+            device = unit_groups[label].pop()
+            tiles += segments(drawing, device)
+        source_rows += pack(drawing, tiles)
+    placed |= {device["name"] for device in sources}
+
+    # input pairs, interdigitated abba
+    pair_tiles = []
+    for first, second in (("xota/xpairp", "xota/xpairn"), ("xcmp/xinp", "xcmp/xinn")):
+        parts = max(2, int(by_name[first].get("ng", 1)))
+        a, b = segments(drawing, by_name[first], parts), segments(drawing, by_name[second], parts)
+        for at in range(parts):
+            pair_tiles += [a[at], b[at]] if at % 2 == 0 else [b[at], a[at]]
+        placed |= {first, second}
+
+    # everything else, by block and well
+    def order(device):
+        block = device["name"].rpartition("/")[0]
+        return block, device["kind"], device["nets"][3] if device["kind"] in ("nmos", "pmos") else ""
+
+    rest = sorted((device for device in devices if device["name"] not in placed), key=order)
+    width = max(x + tile.right for row in cap_rows for x, tile in row)
+    rest_rows = pack(drawing, [tile for device in rest for tile in segments(drawing, device)], width)
+    pair_rows = pack(drawing, pair_tiles, width)
+
+    # rows bottom up, each with a channel of tracks above it
+    channels, y = [], 0
+    for row in rest_rows + pair_rows + source_rows + cap_rows:
+        y -= min(tile.bottom for _, tile in row)
+        pins = []
+        for x, tile in row:
+            tile.draw(x, y)
+            pins += [(net, x + px, y + py, layer) for net, px, py, layer in tile.pins]
+
+        # one nwell over each run of pmos and its ties
+        for at, (x, tile) in enumerate(row):
+            if tile.well and (at == 0 or row[at - 1][1].well != tile.well):
+                run = [(x, tile)]
+                for later in row[at + 1:]:
+                    if later[1].well != tile.well:
+                        break
+                    run.append(later)
+                drawing.box("NWell", x + tile.left, y - 310, run[-1][0] + run[-1][1].right, y + max(one.top for _, one in run))
+        base = y + max(tile.top for _, tile in row) + 500
+        nets = list(dict.fromkeys(net for net, *_ in sorted(pins, key=lambda pin: pin[1])))
+        tracks = {net: base + 300 + at * TRACK for at, net in enumerate(nets)}
+        channels.append((pins, tracks))
+        y = base + len(nets) * TRACK + ROW_GAP
+
+    # tracks, stubs and trunks
+    seen = {}
+    for _, tracks in channels:
+        for net in tracks:
+            seen[net] = seen.get(net, 0) + 1
+    trunked = [net for net in ports + INNER if net in seen or net in ports] + sorted(net for net, count in seen.items() if count > 1 and net not in ports + INNER)
+    right = max(x + tile.right for row in rest_rows + pair_rows + source_rows + cap_rows for x, tile in row) + 3000
+    trunks = {net: right + at * TRACK for at, net in enumerate(trunked)}
+    spans = {}
+    for pins, tracks in channels:
+        for net, x, pin_y, layer in pins:
+            track = tracks[net]
+            drawing.box(layer, x - STUB // 2, pin_y - 145, x + STUB // 2, track + 145)
+            drawing.square("Via2" if layer == "Metal2" else "Via3", x, track, VIA // 2)
+        for net, track in tracks.items():
+            xs = [x for name, x, *_ in pins if name == net]
+            end = trunks.get(net, max(xs))
+            drawing.box("Metal3", min(xs) - 300, track - TRACK_WIDTH // 2, max(max(xs) + 300, min(xs) + 1000, end + 300), track + TRACK_WIDTH // 2)
+            if net in trunks:
+                drawing.square("Via3", end, track, VIA // 2)
+                low, high = spans.get(net, (track, track))
+                spans[net] = (min(low, track), max(high, track))
+
+    # trunks and labels
+    for net, x in trunks.items():
+        low, high = spans.get(net, (y, y + 2000))
+        drawing.box("Metal4", x - TRACK_WIDTH // 2, low - 300, x + TRACK_WIDTH // 2, max(high + 300, low + 2000))
+        if net in ports:
+            drawing.box("Metal4.pin", x - TRACK_WIDTH // 2, low - 300, x + TRACK_WIDTH // 2, low + 700)
+            drawing.label("Metal4.pin", net, x, low + 200)
+        if net in ports + INNER:
+            drawing.label("Metal4.label", net, x, low + 200)
+
+    drawing.layout.write(str(gds_path))
+    counts = {}
+    for device in devices:
+        counts[device["kind"]] = counts.get(device["kind"], 0) + 1
+    dummies = sum(1 for row in cap_rows for _, tile in row if tile.pins[0][0] == ground)
+    box = drawing.top.dbbox()
+    print(f"{TOP}: {len(devices)} devices {counts}, {dummies} dummy capacitors, {len(trunks)} trunks, "
+          f"{box.width():.1f} x {box.height():.1f} um = {box.area():.0f} um2")
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds_path))
+    view.load_layer_props(str(kit.parent / "tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png_path), round(1400 * box.width() / box.height()), 1400)
+
+
+if __name__ == "__main__":
+    gds, png = map(Path, sys.argv[1:3])
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    main(gds, png)
