@@ -7,9 +7,9 @@ export TMPDIR := /tmp
 CAL_RTL := rtl/cal.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim caps layout rules logic reset test check tone crossings
+.PHONY: all cosim caps layout extracted rules logic reset test check tone crossings review
 
-all: cosim caps layout
+all: cosim caps layout extracted
 
 cosim: build/cal.vvp
 
@@ -27,6 +27,13 @@ layout: build/gds/integ2.gds
 
 build/gds/integ2.gds doc/integ2_layout.png &: scripts/layout_integ2.py cells/integ2.spice cells/ota.spice cells/trimdac.spice cells/strongarm.spice cells/tgate.spice cells/capa2.spice
 	$(PYTHON) scripts/layout_integ2.py build/gds/integ2.gds doc/integ2_layout.png
+
+# magic's extraction, then the netlist that the benches simulate: fingers merged, dummies and sub-0.5 fF wiring dropped
+extracted: build/extracted/integ2_sim.spice
+
+build/extracted/integ2_sim.spice: build/gds/integ2.gds scripts/simnetlist.py
+	$(SIGNOFF) extract benches/extract.toml integ2
+	$(PYTHON) scripts/simnetlist.py build/extracted/integ2.spice $@
 
 # latch-up tie distance and wide-line spacing, measured apart from the kit's deck
 rules: layout
@@ -50,10 +57,25 @@ reset: build/logic/tb_reset.vvp
 test:
 	$(PYTHON) -m pytest -q tests
 
+# block benches at the crossing corners, run once outside CI; results.md is written before a stop or a miss fails the target
+crossings:
+	$(PYTHON) scripts/crossings.py benches/crossings.toml --out build/crossings --signoff $(SIGNOFF)
+
+# design-review runs outside CI, on the schematic because dr8_tail probes device currents inside integ2
+review:
+	$(SIGNOFF) sim benches/review.toml integ1_step --corner ss_cold --out build/review/integ1_step
+	$(SIGNOFF) sim benches/review.toml dr8_tail --corner ss_cold --schematic --out build/review/dr8_tail
+
 # the filter's main bench at the typical corner
 tone: all
 	$(SIGNOFF) sim signoff/pritone.toml tone --corner tt
 
+# both configurations run side by side; each log is printed whole once both have ended
 check: all test rules
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	@mkdir -p build/check; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

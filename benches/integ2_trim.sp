@@ -1,5 +1,5 @@
 integ2 alone: trim span from the integration rate of v2 with the clocks running
-.options num_threads=1 cshunt=1e-16 method=gear reltol=5e-4 abstol=1e-10 vntol=1e-5
+.options klu num_threads=1 cshunt=1e-16 method=gear reltol=5e-4 abstol=1e-10 vntol=1e-5
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/tgate.spice
 .include $ROOT/cells/ota.spice
@@ -9,10 +9,10 @@ integ2 alone: trim span from the integration rate of v2 with the clocks running
 .include $ROOT/cells/nocgen.spice
 .csparam bitlevel={dvdd}
 
-* supplies
+* supplies ramp from zero, so the bias core starts through its start-up as in the filter
 vvss vss 0 0
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 pwl(0 0 2u {dvdd})
 
 * bias block, its spare output on a diode as ota1 would load it
 xbias avdd vss vcmo vcmi ib1 ib2 ib3 pbias ready bias
@@ -25,8 +25,8 @@ xclkbuf clk clk_a dvdd vss sg13g2_buf_1
 xcmpenbuf cmpen vss dvdd vss sg13g2_buf_1
 xclock clk cmpen phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb cmpclk avdd vss nocgen
 
-* rst and clr fall together just after the fourth clock rise, as the calibration logic releases the integrators
-vrelease release_s 0 pwl(0 {dvdd} 2.9347u {dvdd} 2.9357u 0)
+* rst and clr fall together just after the seventh clock rise, once the bias has settled
+vrelease release_s 0 pwl(0 0 2u {dvdd} 5.8644u {dvdd} 5.8654u 0)
 xrstbuf rst release_s dvdd vss sg13g2_buf_1
 xclrbuf clr release_s dvdd vss sg13g2_buf_1
 
@@ -82,11 +82,11 @@ while index < 4
   end
   let level = inputs[index]
   alter vdifference dc = $&level
-  tran 50n 14.2u
+  tran 50n 17.2u
   * v2 20 ns before the clock falls, from the third cycle after release over eight cycles
   let v2 = v(v2p) - v(v2n)
-  meas tran first find v2 at=6.3278u
-  meas tran last find v2 at=14.1402u
+  meas tran first find v2 at=9.2574u
+  meas tran last find v2 at=17.0699u
   let rates[index] = (last - first)/8
   destroy all
   let index = index + 1

@@ -40,7 +40,7 @@ foreach preset -16m 16m
   alter @vpreset[pwl] = [ 0 $preset 650n $preset 660n 0 ]
 
 * the far end of the range must decide against the preset
-  let far = -$preset
+  let far = 0 - ($preset)
   set far = $&far
   alter @vtrial[dc] = $far
   tran 0.5n 2u

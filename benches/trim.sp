@@ -1,15 +1,11 @@
 pritone calibration from the supply ramp, then the trimmed and the untrimmed output offset
 * a known offset planted as a current at ota2's first-stage outputs, so that it reaches the extracted integ2 too
 .param ramp=2u move=1 vdd_after={vdd} plant=0.3u
-.param untrim={ramp+22u}
-.csparam tstop={untrim+7.5u}
+.param untrim={ramp+20u}
+.csparam tstop={untrim+5.5u}
 .csparam untrimtime={untrim}
 .include $ROOT/benches/filter.inc
 .include $ROOT/benches/cal_logic.inc
-
-* the xspice bridges cut trtol to 1 for the whole circuit; 7 halves the timepoints and keeps the trim figures.
-* the ring and tone decks stop at a clock-generator edge with it, so they keep the default.
-.options xtrtol=7
 
 * inputs idle at the front end's common mode
 binp inp_s 0 v=v(avdd)/2

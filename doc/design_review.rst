@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation, against the specification and its limits. A second review of the plan, also by reading alone, added cases R1 to R3. The table keeps each finding with the fix taken and the run that covers it. Results are from the schematic, with runs of ``signoff sim`` or ``signoff run`` on ``signoff/pritone.toml`` as named.
+The plan was reviewed before design by reading and hand calculation, against the specification and its limits. A second review of the plan, also by reading alone, added cases R1 to R3. A review of the first landing added RV1 to RV12, each with the run that covers it. The table keeps each finding with the fix taken and the run that covers it. Results are from the schematic, with runs of ``signoff sim`` or ``signoff run`` on ``signoff/pritone.toml`` as named.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - An output short alone leaves the open-loop integration on the Miller capacitors, so each trial sees the sum of earlier residues and the search ends far from zero.
      - Each bit starts with the OTA2 outputs and first-stage outputs shorted together in phi1 (``clr`` and phi1 in integ2).
-     - Logic bench keeps the Miller memory in its OTA model: 0 failures in 362 runs. The planted fault clear_once (the clear in the first bit only) gives 2602 failures, and ``signoff run`` checks that logic_bench fails under it. Trim seeds compared with a static sweep of the code on transistors: not run yet (pending).
+     - Logic bench keeps the Miller memory in its OTA model: 0 failures in 362 runs. The planted fault clear_once (the clear in the first bit only) gives 2602 failures, and ``signoff run`` checks that logic_bench fails under it. Trim seeds against a static sweep: the trimmed offset is itself the static offset of the seed at the code found, read from the settled output with the code held, so a trimmed offset within one LSB puts the code found within one LSB of the best static code. Seven seeds at -40 C and 1.08 V (extracted integ2, signoff sim of 2026-12-24) trimmed to -0.22 to 0.22 mV against an LSB of about 0.6 mV; the 60 seeds of offset_trimmed are in the README. A transistor sweep of every code on the same seed was not run.
    * - DR2
      - serious
      - A unit current over a weak-inversion pair's gm makes the trim step follow absolute temperature.
@@ -51,7 +51,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - minor
      - A shorted integrating capacitor leaves the OTA input near VCMO at release, above the PMOS pair's range.
      - Each integrating capacitor is reset to its idle voltage, input plate on VCMI and output plate at VCMO.
-     - Ring bench at ss_cold, released from reset after done: it rings at 31.98 kHz with Q 4.02 (.ci/run of 2026-12-24). OTA2 tail current after done: not run yet (pending).
+     - Ring bench at ss_cold, released from reset after done: it rings at 31.98 kHz with Q 4.02 (.ci/run of 2026-12-24). benches/dr8_tail.sp at ss_cold (`make review`, schematic, 2026-12-24): the OTA2 tail current stays at 97.0% or more of its value before done over the 20 cycles after done, and the OTA2 input common mode stays between 0.258 and 0.355 V.
    * - DR9
      - minor
      - The unit table fitted neither damping timing.
@@ -61,7 +61,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - minor
      - At a 60 degree margin the settling budget takes about 600 ns against 450 ns.
      - OTAs designed for 65 degrees.
-     - ota_ac: 80.6/94.3, 91.4/97.3 and 70.3/83.5 degrees (OTA1/OTA2) at tt, ss_cold and ff_hot. An integ1 step at ss_cold: not run yet (pending).
+     - ota_ac: 80.6/94.3, 91.4/97.3 and 70.3/83.5 degrees (OTA1/OTA2) at tt, ss_cold and ff_hot. benches/integ1_step.sp, a 0.302 V differential output step (`make review`, schematic, 2026-12-24): settles to 0.01% in 367 ns of the 467 ns phase at ss_cold, error -0.0010% at the end of the phase; 236 ns at tt.
    * - DR11
      - minor
      - With a 1.5 pF Miller capacitor the OTAs add up to 120% of the noise power.
@@ -71,7 +71,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - minor
      - The MIM area left out the Miller, CMFB and decoupling capacitors and the dummy ring.
      - Area restated.
-     - Area of the drawn integ2: not drawn yet (pending).
+     - Drawn integ2: 226.5 um by 527.9 um, 0.120 mm2, with the C2/CB array of 94 units and 50 dummies at a 14.5 um pitch (scripts/layout_integ2.py).
    * - R1
      - serious
      - During reset OTA1 runs open loop with its outputs tied to VCMO through CA, so an offset saturates it and the ladder collapses. VCMO is OTA2's CMFB reference, so the search goes wrong.
@@ -87,3 +87,63 @@ The plan was reviewed before design by reading and hand calculation, against the
      - A calibration that fails at ss_cold or ff_hot still passes every binding row, because the corner runs have no offset to trim and cal_time only counts cycles.
      - Every trim run plants 5 mV on OTA2's pair on top of its own mismatch, and cal_us is printed only when the trimmed offset is within 1 mV.
      - trim with the planted offset: codes 41 and 38, trimmed 0.05 and -0.16 mV, cal_us 16.6 and 15.6 us at ss_cold and ff_hot.
+   * - RV1
+     - serious
+     - Run cost: the whole sign-off run took 72 and 86 minutes, and a repeat on a clean clone lost the ff_hot ring to its 60-minute limit. Every whole-filter run prints 'Reducing trtol to 1 for xspice A devices', so the bridges and d_cosim tighten the truncation-error control of the whole circuit sevenfold.
+     - xtrtol=7 was compared with the default, one run each at tt. It was not taken, because three of six whole-filter runs with it stopped with 'timestep too small'. The trim record was cut to 4 samples trimmed and 4 untrimmed after done (27.5 us), the tone to 160 us with the filter's ring fitted out (RV12), the ring runs first, and the ring's limit is 100 minutes.
+     - trim at tt with and without xtrtol=7 (schematic integ2, 39.5 us): code 38 both, trimmed -0.00809 and -0.00808 mV, untrimmed -4.5724 and -4.5722 mV; 12826 against 24858 accepted timepoints, 79555 against 117426 iterations, 328 against 473 s. Ring and tone with xtrtol=7 both stopped at 15.633 us, 8 ns after a clock rise while the clock generator's phase-2 RC node passed its inverter's threshold, so they gave no f0, Q, gain or THD; without it the tone gives 12.075 dB and -113.9 dBc and the ring 31.985 kHz with Q 4.019 (188069 timepoints, 3458 s). The trim run with avdd moved after done stopped at 23.93 us with xtrtol=7, 7 ns after a clock fall. Cost without it: 11.3 s of CPU per clock cycle at tt (tone, 114020 timepoints in 160 us, 1811 s). Whole .ci/run: see the README; the 50-minute aim is not met (pending).
+   * - RV2
+     - serious
+     - One trim seed (11 at 27 C) stopped at 13.70 us with 'timestep too small', so offset_trimmed had no value.
+     - Not fixed at its cause. Every stop met today falls on a clock-generator transition and moves with the step control (xtrtol, cshunt, chgtol), which points at the step control near those edges rather than at a circuit fault, but the node or device was not found.
+     - From the last accepted points of the repeatable ring stop (tt, xtrtol=7): the last accepted point is 15.63316 us with the phase-2 RC node (xclock.slow2) at 0.544 V, where early2 starts to fall; no step down to 6e-20 s converged, and ngspice recorded no node. The same copy with chgtol=1e-16, or without cshunt, runs through 16 us. Seed 11 at 27 C in the current design: see offset_trimmed in the README.
+   * - RV3
+     - serious
+     - The trim step was a resistor fraction of avdd, so a code found at one supply is wrong at another (about 1.1 mV for a 5 mV correction from 1.08 to 1.32 V).
+     - The step is a PMOS copy of the bias core current (pbias) into an rhigh resistor, so it follows neither the supply nor, to first order, the temperature. Own row offset_trimmed_supply_move: calibrate at 1.08 V with the planted 5 mV, move avdd to 1.32 V after done, trimmed offset within 1 mV at every corner.
+     - trimdac: span 22.5, 19.9 and 22.9 mV at tt, ss_cold and ff_hot (schematic). offset_trimmed_supply_move: see the README. offset_trimmed_slow_ramp still misses at tt (2.13 mV, extracted integ2): its cause is the search starting before OTA2 works (R2), not the step.
+   * - RV4
+     - serious
+     - Once integ2 is extracted its devices are renumbered, so an alter of the pair's delvto no longer reaches OTA2 and the planted 5 mV would vanish.
+     - The offset is planted as a 0.3 uA current out of o1p and into o1n, which keep their names in the extracted netlist because both are labelled in the layout's top cell. 0.3 uA equals +5 mV of delvto within 0.1% at 27 C and within 3% at -40 and 85 C (trimdac deck with one OTA2, 1.08 V, tt).
+     - trim at tt on the extracted integ2 (signoff sim with and without --at plant=0): code 37 with the plant and code 30 without it, 7 LSB apart against the 5 mV / 0.709 mV = 7.05 expected.
+   * - RV5
+     - serious
+     - Plain wire capacitors inside the ota and trimdac cells stop LVS of the drawn integ2, and deleting them from the shared ota cell would take OTA1's loads away.
+     - The ota and trimdac cells hold no plain element; integ1 carries OTA1's estimates at its own level (70 fF on each output, 10 fF on each first-stage output), and integ2's loads come from its extraction.
+     - signoff run signoff/integ2.toml: LVS matches 356 devices and 30 ports, DRC clean.
+   * - RV6
+     - serious
+     - The trimdac bench gave each code its own OTA2 and DAC, so under mismatch a step between two codes carried two OTAs' offsets.
+     - One OTA2 and one DAC per run, with the code stepped by alter inside the run. Own rows on 20 seeds at tt: both spans at least 16 mV, and the step at each major carry (15 to 16, 31 to 32, 47 to 48) between 0.5 and 1.5 LSB.
+     - trimdac at the three corners: carries 0.98, 0.94 and 0.98 LSB at tt (schematic, no mismatch). 20 seeds: see the README.
+   * - RV7
+     - serious
+     - The drawn block had no configuration of kind analog.
+     - signoff/integ2.toml (kind analog) includes signoff/integ2.limits.toml and holds integ2 with its row trim_span_drawn on integ2_trim, a bench of integ2 alone with the clocks running.
+     - integ2_trim at tt: 27.7 mV extracted, 22.5 mV schematic (signoff sim). The extracted figure is 23% higher because the C2 top-plate wiring (0.37 and 0.41 pF) switches between VCMI and the virtual ground with C2, which adds to an offset's charge but not to V1's.
+   * - RV8
+     - minor
+     - The model bench's own transistor ring reruns at every corner under the model fault.
+     - Entered only; the model is the next step.
+     - Not built yet (pending).
+   * - RV9
+     - minor
+     - The stored text of the reference article's first-order low-pass difference equation prints C1/(C1+C2) as the coefficient of the previous output, where charge conservation gives C2/(C1+C2).
+     - Entered only; the noise tests of the next step derive the equations from charge conservation.
+     - Not built yet (pending).
+   * - RV10
+     - minor
+     - The four whole-filter decks repeated their options, supplies, clock, DUT and loads.
+     - benches/filter.inc holds them, with the supply ramp, a later move of avdd and the loads; the ring, tone, trim and reset decks include it.
+     - Every whole-filter bench in the .ci/run of the README.
+   * - RV11
+     - minor
+     - The offset before trim was not printed, and the datasheet gave no window in which outp and outn are valid.
+     - The trim bench holds the DAC at code 32 (its first trial, half low) from a set time after done and prints offset_untrimmed_mv from the last samples; the datasheet gives the valid window.
+     - trim at tt, extracted integ2: untrimmed -5.35 mV, trimmed -0.42 mV with the planted 5 mV. Tone at tt (schematic integ2): outp and outn are within 0.6 mV of their held value from 154 ns after the clock rises until it falls, and step by up to 55 mV after the fall.
+   * - RV12
+     - serious
+     - The tone's THD was read over a window in which the filter's own ring had not died out, so its leakage read as distortion.
+     - The measure fits DC, harmonics 1 to 5 and the ring of the filter's pole pair (searched around the poles of the capacitor units) by least squares, and prints the THD over a second window two periods longer. Tests on a synthetic record with a known ring and known harmonics.
+     - tone at tt (schematic integ2, 160 us): gain 12.075 dB, THD -113.9 dBc over 2 periods and -110.9 dBc over 4; the old window-only method read -59.1 dBc. pytest: 8 tone cases, including one where the old method reads more than 10 dB worse.

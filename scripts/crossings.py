@@ -36,8 +36,8 @@ def gather(bench, corner, out, returncode):
             for entry in csv.DictReader(stream):
                 if entry["where"] == corner:
                     values[entry["row"]] = float(entry["value"])
-    summary = next((line for line in text.splitlines() if line.startswith(f"{bench} ")), "")
-    return {"statuses": statuses, "values": values, "summary": summary, "returncode": returncode, "log": folder / "sim.log"}
+    schematic = "Not a sign-off. Schematic of" in text
+    return {"statuses": statuses, "values": values, "schematic": schematic, "returncode": returncode, "log": folder / "sim.log"}
 
 
 def limit_text(row):
@@ -64,10 +64,12 @@ def verdict(row, outcomes):
 
 def write_results(setup, config, corners, outcomes, path):
     day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    source = ("Every figure is from the schematic." if all(outcome["schematic"] for outcome in outcomes.values())
+              else "Not every run was on the schematic: each run's sim.log names its netlists.")
     lines = [
         "# Crossing corners",
         "",
-        f"`signoff sim {config} BENCH --corner CORNER`, once for each bench and corner, on {day}. Every figure is from the schematic.",
+        f"`signoff sim {config} BENCH --corner CORNER`, once for each bench and corner, on {day}. {source}",
         "",
         "| corner | process | vdd (V) | temp (C) | res | cap |",
         "|---|---|---|---|---|---|",

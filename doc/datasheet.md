@@ -1,12 +1,18 @@
 # Pritone datasheet
 
-Pritone is a fully differential switched-capacitor band-pass biquad for the resonator pick-off of a capacitive MEMS sensor, on IHP SG13G2. It is centred at 32 kHz with a Q of 4 and a peak gain of 12 dB, clocked at 1.024 MHz, and it trims the input offset of its second OTA at power-up. Every figure below is from the schematic (transistors, kit capacitors and resistors, estimated wire loads) and names the run that made it. No figure is from an extracted layout yet.
+Pritone is a fully differential switched-capacitor band-pass biquad for the resonator pick-off of a capacitive MEMS sensor, on IHP SG13G2. It is centred at 32 kHz with a Q of 4 and a peak gain of 12 dB, clocked at 1.024 MHz, and it trims the input offset of its second OTA at power-up. The second integrator (integ2) is drawn and is simulated from its extracted netlist (capacitance only) wherever a bench holds it; the rest is schematic, with estimated wire loads. Every figure below names the run that made it and says which it comes from.
 
 ## Operation
 
 While en is low the calibration logic is held in reset, the filter inputs are ignored and both integrators are held at their idle voltages. When en is high and the bias block asserts ready, the logic searches the 6-bit trim code of OTA2 in 16 clock cycles and then releases both integrators in the same phi1 and raises done. The code is held until en falls.
 
-en may rise together with the supplies when both reach 1.08 V within 2 us: the trim bench does so at every corner. On any slower ramp, en must rise only after both supplies are above 1.08 V. With en rising at the start of a 50 us ramp the trim is 1.88 mV off at tt and 1.49 mV at ff_hot, though 0.04 mV at ss_cold (trim bench with a planted 5 mV, row offset_trimmed_slow_ramp, whole run of 2026-12-24, schematic), and on a 100 us ramp at ss_cold the search ends while avdd is still near 0.82 V and leaves 4.9 mV (same bench, run once with `signoff sim` at ss_cold, schematic). The search then starts before OTA2 works, because ready's replica of the OTA2 pair does not hold it back far enough.
+en may rise together with the supplies when both reach 1.08 V within 2 us: the trim bench does so at every corner. On any slower ramp, en must rise only after both supplies are above 1.08 V. With en rising at the start of a 50 us ramp the trim is 2.13 mV off at tt (trim bench with a planted 5 mV, row offset_trimmed_slow_ramp, `signoff sim` of 2026-12-24, integ2 extracted), and on a 100 us ramp at ss_cold the search ends while avdd is still near 0.82 V and leaves 4.9 mV (same bench, run once at ss_cold, schematic). The search then starts before OTA2 works, because ready's replica of the OTA2 pair does not hold it back far enough.
+
+The trim step is a copy of the bias core current into a poly resistor, so a code found at one supply holds at another: see the row offset_trimmed_supply_move in the README, where avdd moves from 1.08 to 1.32 V after done.
+
+## Output timing
+
+outp and outn are valid while clk is high, from 160 ns after its rising edge until its falling edge. After the falling edge the outputs step by up to 55 mV while the first integrator takes its next charge. The tone bench at tt (0.6 Vpp differential, `signoff sim signoff/pritone.toml tone --corner tt` of 2026-12-24, integ2 as schematic) settles within 0.6 mV of the held value 154 ns after the rising edge at worst over 50 cycles.
 
 ## Ports
 
@@ -47,3 +53,9 @@ The transistor cell `pritone` (cells/pritone.spice) holds the analog part. The c
 | CB | 40 | 10.00 pF |
 
 With ideal ratios these give 31.997 kHz and a Q of 4.02.
+
+## Layout of integ2
+
+integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 226.5 um by 527.9 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. Each device row has substrate or well ties at both ends and at least every 32 um.
+
+![integ2 layout](integ2_layout.png)

@@ -15,7 +15,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The LSB came out 25% high because the NMOS mirror into the unit diode saw 0.25 V against 0.8 V of drain voltage. A cascode with a stacked-diode bias fixes it.
 - A scaled NMOS return-sink mirror ran 67% high at ss_cold and lowered the LSB there by 13%. It is rebuilt from 32 PMOS unit copies into a 1:1 NMOS mirror.
 - The trimdac bench's operating point with a behavioural unity feedback failed at ss_cold (gmin and source stepping both failed). The bench now sweeps the open-loop input by .dc in 10 uV steps.
-- The LSB is 0.626 mV at tt and 0.714 mV at ff_hot against the plan's 0.6 mV, and the span is 17.1 mV at ss_cold against the plan's 18 mV (trimdac, schematic). The step voltage is a resistor fraction of avdd, so the step follows the supply. The 16 mV rows are met. Not fixed yet.
+- The step voltage was a resistor fraction of avdd, so the step followed the supply: the LSB was 0.54 to 0.71 mV over the corners, and a code found at one supply was wrong at another. The step is now a PMOS copy of the bias core current (mirrored from pbias) into an rhigh resistor, 2 um by 4.8 um. The core current is a gate-source difference over rppd and rhigh falls with temperature, so the step follows neither the supply nor, to first order, the temperature. Span 22.5, 19.9 and 22.9 mV and LSB 0.709, 0.628 and 0.720 mV at tt, ss_cold and ff_hot (`signoff sim signoff/pritone.toml trimdac`, schematic). The plan's 0.6 mV LSB and its 18 mV span cannot both hold at every corner, because together they need the span within 18 to 19 mV; the span was kept.
+- The trimdac bench gave each code its own OTA2 and DAC, so under mismatch a step between two codes carried the offsets of two OTAs. One OTA2 and one DAC now serve every code, stepped by alter inside the run, and each code's crossing is found by a coarse sweep and a 5 uV sweep around it (35 s a corner instead of 75 s).
+
+## Estimated wire loads
+
+- The ota cell held five plain wire capacitors and the trimdac cell five more, which LVS refuses in a drawn block. They are removed from both cells, and integ1 now carries OTA1's share at its own level (70 fF on each output, 10 fF on each first-stage output). OTA1's 10 fF tail estimate is dropped, since the tail node sits inside the cell. integ2 carries no estimate: its loads come from its extraction.
 
 ## Bias
 
@@ -47,3 +52,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - With en rising with the supplies, a 200 us ramp at ss_cold ends the search at avdd = 0.82 V and leaves about 8 mV after trim, and a 100 us ramp leaves 4.9 mV (code 48). Ramps of 20 and 50 us trim to within 0.05 mV. Ready's replica of the OTA2 pair does not hold the search back far enough. The datasheet first allowed en to rise with the supplies on ramps of up to 50 us, from the ss_cold runs alone. The row offset_trimmed_slow_ramp (50 us ramp, every corner) then missed at tt (1.88 mV, code 42 against 39 on a 2 us ramp) and at ff_hot (1.49 mV) in the whole run of 2026-12-24, so the datasheet now allows it only on ramps of up to 2 us. Not fixed: ready needs a supply detector that trips near 1.0 V at every corner, or the search a later start.
 - In the first whole run, 2 of the 20 trim seeds at -40 C stopped at about 0.7 us of the supply ramp with "timestep too small" (reltol = 5e-4). With abstol = 1e-10 and vntol = 1e-5 both run through the ramp, and the whole-filter benches use those.
 - In the next whole run, seed 11 at -40 C stopped the same way at 0.716 us (avdd near 0.39 V, "cause unrecorded"). From the last accepted point no step, however short, converged, which suggested a node with no capacitance rather than a fast edge. A 0.8 us copy of that run passed with cshunt = 1e-16 (0.1 fF on every node, against wire loads of 10 fF and more) under every perturbation that had moved the failure before (rshunt, itl4, maxord, gmin, maximum step, a latch resized), while each of those alone either failed or passed by chance. Seed 8 at 85 C had stopped the same way at 15.17 us, during the search; its copy with cshunt runs through and trims to 0.035 mV. The whole-filter benches use cshunt = 1e-16. This did not remove the cause: in the next whole run (.ci/run of 2026-12-24) seed 11 at 27 C, which had run through before, stopped the same way at 13.70 us, 30 ns after a clock rise while the late phase 1 rises, with no event of the logic near it. The node or device behind it is not found yet; the row offset_trimmed stays pending with that seed.
+
+## Drawn integ2
+
+- The first integ2_trim deck started from DC supplies. At ss_cold and at ss with res and cap bcs the bias core found no operating point (node xbias.nbias) at codes 0 and 63, or stopped later at that node, so the row had no value (crossings, schematic and extracted alike). The deck now ramps its supplies from zero as the filter benches do, so the core starts through its start-up circuit: 24.15 mV at ss_cold, extracted (`signoff sim signoff/integ2.toml integ2_trim --corner ss_cold`).
+- The span of the drawn integ2 read 27.7 mV extracted against 22.5 mV on the schematic at tt. The C2 top plates carry 0.37 and 0.41 pF of wiring, which switches between VCMI and the virtual ground with C2, so an offset moves 22% more charge than the same V1 does. The figure is referred to V1 and includes this. Not changed: the wiring is a channel-routed first cut.
+- With the extracted integ2 a whole-filter run took 2.8 times the CPU per Newton iteration of the schematic one (trim, tt, 1.08 V, -40 C: 94047 iterations in 1061 s against 117426 in 473 s, with about 11 and 7 runs sharing the 8 cores). The 3011 coupling capacitors make the matrix denser. KLU solves a 6 us copy of that run in 75 s of transient time against 114 s with the default solver, with the same timepoints, so every whole-filter deck and integ2_trim use it.
+- The benches simulate build/extracted/integ2_sim.spice, which scripts/simnetlist.py writes from Magic's extraction: parallel fingers of one width merged into one device with ng fingers, the 50 shorted dummy capacitors dropped, and the 2411 wiring capacitors under 0.5 fF (1.6% of the 9.71 pF) dropped. A 6 us trim copy took 45.9 s of transient time against 73.2 s, with 18212 against 18464 iterations. A first version merged the fingers into one wider device without ng. That lost the narrow-width behaviour of the 1 um DAC units: integ2_trim read 11.65 mV against 27.7 mV, and the trim runs ended far off (-56 mV on the slow ramp). With ng it reads 27.64 mV (integ2_trim at tt), and the trim at tt gives code 37 and -0.34 mV as the unmerged netlist did (code 37, -0.39 mV).
+- On the extracted integ2 the search ends about 1 LSB low at tt and 1.2 V: code 30 with no planted offset, where the untrimmed offset is +0.52 mV, leaving -0.63 mV, and code 37 with the planted 5 mV, leaving -0.42 mV (V1-referred). The schematic leaves -0.008 mV at code 38. At -40 C and 1.08 V seven seeds trimmed within 0.22 mV. The wiring of the two sides is not balanced (o1p 299 and o1n 276 fF, v2p 968 and v2n 1001 fF, c2tp 368 and c2tn 413 fF), which is the likely cause; not shown by a run yet.
+
+## Simulator stops
+
+- xtrtol = 7 takes back the sevenfold truncation-error tightening that the XSPICE bridges impose and halves the timepoints of a trim run with the same code and offsets, but with it the ring and the tone at tt both stopped at 15.633 us ('timestep too small', no node recorded), 8 ns after a clock rise while the clock generator's phase-2 RC node crossed its inverter's threshold, and a trim run with avdd moved after done stopped at 23.93 us, 7 ns after a clock fall. It is not used.
+- A copy of the ring stop that saves every node shows no step down to 6e-20 s converging from the last accepted point (15.63316 us), with only the clock generator moving fast. The same copy runs through with chgtol = 1e-16 (2.4 times the timepoints) or without cshunt. Without xtrtol, seed 13 at -40 C stopped at 0.639 us of the supply ramp the same way. The cause is not found.
