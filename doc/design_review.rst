@@ -16,12 +16,12 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - An output short alone leaves the open-loop integration on the Miller capacitors, so each trial sees the sum of earlier residues and the search ends far from zero.
      - Each bit starts with the OTA2 outputs and first-stage outputs shorted together in phi1 (``clr`` and phi1 in integ2).
-     - Logic bench keeps the Miller memory in its OTA model: 0 failures in 362 runs. The planted fault clear_once (the clear in the first bit only) gives 2602 failures, and ``signoff run`` checks that logic_bench fails under it. Trim seeds against a static sweep: the trimmed offset is itself the static offset of the seed at the code found, read from the settled output with the code held, so a trimmed offset within one LSB puts the code found within one LSB of the best static code. Seven seeds at -40 C and 1.08 V (extracted integ2, signoff sim of 2026-12-24) trimmed to -0.22 to 0.22 mV against an LSB of about 0.6 mV; the 60 seeds of offset_trimmed are in the README. A transistor sweep of every code on the same seed was not run.
+     - Logic bench keeps the Miller memory in its OTA model: 0 failures in 362 runs. The planted fault clear_once (the clear in the first bit only) gives 2602 failures, and ``signoff run`` checks that logic_bench fails under it. Trim seeds against a static sweep: the trimmed offset is itself the static offset of the seed at the code found, read from the settled output with the code held, so a trimmed offset within one LSB puts the code found within one LSB of the best static code. Seven seeds at -40 C and 1.08 V (extracted integ2, signoff sim of 2026-12-24) trimmed to -0.22 to 0.22 mV against an LSB of about 0.6 mV; in the .ci/run of 2026-12-24, 57 of the 60 seeds trimmed within 1 mV (-0.97 to 0.41 mV), seed 12 at 27 C to -1.005 mV, and two seeds stopped in ngspice. A transistor sweep of every code on the same seed was not run.
    * - DR2
      - serious
      - A unit current over a weak-inversion pair's gm makes the trim step follow absolute temperature.
      - The unit current is a step voltage times the gm of a replica of the OTA2 pair.
-     - trimdac: span 19.9, 17.1 and 22.7 mV, LSB 0.626, 0.539 and 0.714 mV at tt, ss_cold and ff_hot. The 16 mV rows are met. The plan's 0.6 mV LSB and 18 mV span are missed, because the step voltage follows avdd (open, see the design notes).
+     - trimdac: span 22.5, 19.9 and 22.9 mV, LSB 0.709, 0.628 and 0.720 mV at tt, ss_cold and ff_hot (.ci/run of 2026-12-24, schematic), after the step was moved onto the bias core (RV3). The 16 mV rows are met; the plan's 0.6 mV LSB is missed (listed), since with an 18 mV span it would need the span within 18 to 19 mV at every corner.
    * - DR3
      - serious
      - One comparison per bit keeps the last code that still reads positive, so the residue spans a whole LSB.
@@ -86,22 +86,22 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - A calibration that fails at ss_cold or ff_hot still passes every binding row, because the corner runs have no offset to trim and cal_time only counts cycles.
      - Every trim run plants 5 mV on OTA2's pair on top of its own mismatch, and cal_us is printed only when the trimmed offset is within 1 mV.
-     - trim with the planted offset: codes 41 and 38, trimmed 0.05 and -0.16 mV, cal_us 16.6 and 15.6 us at ss_cold and ff_hot.
+     - trim with the planted offset: codes 41 and 38, trimmed 0.05 and -0.16 mV, cal_us 16.6 and 15.6 us at ss_cold and ff_hot (schematic). The plant is now a current at o1p and o1n (RV4).
    * - RV1
      - serious
      - Run cost: the whole sign-off run took 72 and 86 minutes, and a repeat on a clean clone lost the ff_hot ring to its 60-minute limit. Every whole-filter run prints 'Reducing trtol to 1 for xspice A devices', so the bridges and d_cosim tighten the truncation-error control of the whole circuit sevenfold.
-     - xtrtol=7 was compared with the default, one run each at tt. It was not taken, because three of six whole-filter runs with it stopped with 'timestep too small'. The trim record was cut to 4 samples trimmed and 4 untrimmed after done (27.5 us), the tone to 160 us with the filter's ring fitted out (RV12), the ring runs first, and the ring's limit is 100 minutes.
-     - trim at tt with and without xtrtol=7 (schematic integ2, 39.5 us): code 38 both, trimmed -0.00809 and -0.00808 mV, untrimmed -4.5724 and -4.5722 mV; 12826 against 24858 accepted timepoints, 79555 against 117426 iterations, 328 against 473 s. Ring and tone with xtrtol=7 both stopped at 15.633 us, 8 ns after a clock rise while the clock generator's phase-2 RC node passed its inverter's threshold, so they gave no f0, Q, gain or THD; without it the tone gives 12.075 dB and -113.9 dBc and the ring 31.985 kHz with Q 4.019 (188069 timepoints, 3458 s). The trim run with avdd moved after done stopped at 23.93 us with xtrtol=7, 7 ns after a clock fall. Cost without it: 11.3 s of CPU per clock cycle at tt (tone, 114020 timepoints in 160 us, 1811 s). Whole .ci/run: see the README; the 50-minute aim is not met (pending).
+     - xtrtol=7 was compared with the default, one run each at tt. It was not taken, because three of six whole-filter runs with it stopped with 'timestep too small'. The cost is cut instead by KLU (1.5 times less transient time on the extracted netlist), by a simulation netlist of the drawn integ2 with its parallel fingers merged (scripts/simnetlist.py, 1.6 times less), by a trim record of 4 samples trimmed and 4 untrimmed after done (27.5 us instead of 36 us), by a 160 us tone with the filter's ring fitted out (RV12), by running the ring first, and by running the two configurations side by side. The ring's limit is 100 minutes.
+     - trim at tt with and without xtrtol=7 (schematic integ2, 39.5 us): code 38 both, trimmed -0.00809 and -0.00808 mV, untrimmed -4.5724 and -4.5722 mV; 12826 against 24858 accepted timepoints, 79555 against 117426 iterations, 328 against 473 s. Ring and tone with xtrtol=7 both stopped at 15.633 us, 8 ns after a clock rise while the clock generator's phase-2 RC node passed its inverter's threshold, so they gave no f0, Q, gain or THD; without it the tone gives 12.075 dB and -113.9 dBc and the ring 31.985 kHz with Q 4.019 (188069 timepoints, 3458 s). The trim run with avdd moved after done stopped at 23.93 us with xtrtol=7, 7 ns after a clock fall. Cost without it: 11.3 s of CPU per clock cycle at tt (tone, 114020 timepoints in 160 us, 1811 s). Whole .ci/run of 2026-12-24 with the extracted integ2: 66 minutes on 8 cores, against the 50-minute aim (pending); ring runs 2870 to 2975 s of CPU each.
    * - RV2
      - serious
      - One trim seed (11 at 27 C) stopped at 13.70 us with 'timestep too small', so offset_trimmed had no value.
      - Not fixed at its cause. Every stop met today falls on a clock-generator transition and moves with the step control (xtrtol, cshunt, chgtol), which points at the step control near those edges rather than at a circuit fault, but the node or device was not found.
-     - From the last accepted points of the repeatable ring stop (tt, xtrtol=7): the last accepted point is 15.63316 us with the phase-2 RC node (xclock.slow2) at 0.544 V, where early2 starts to fall; no step down to 6e-20 s converged, and ngspice recorded no node. The same copy with chgtol=1e-16, or without cshunt, runs through 16 us. Seed 11 at 27 C in the current design: see offset_trimmed in the README.
+     - From the last accepted points of the repeatable ring stop (tt, xtrtol=7): the last accepted point is 15.63316 us with the phase-2 RC node (xclock.slow2) at 0.544 V, where early2 starts to fall; no step down to 6e-20 s converged, and ngspice recorded no node. The same copy with chgtol=1e-16, or without cshunt, runs through 16 us, and with rshunt=1e12 it stops at the same point. A trim seed that stops at 0.639 us of the supply ramp (seed 13 at -40 C) stops at the same time with 1 Tohm on every resistor's thermal node and runs through with rshunt=1e12, and a trim run that stopped at 13.26 us stopped at the same time with itl4=100, so no one of these is the cause. In the .ci/run of 2026-12-24 seed 11 at 27 C ran through, and seeds 2 and 13 at -40 C stopped at 0.64 us of the supply ramp, so offset_trimmed still has no value for two runs (pending).
    * - RV3
      - serious
      - The trim step was a resistor fraction of avdd, so a code found at one supply is wrong at another (about 1.1 mV for a 5 mV correction from 1.08 to 1.32 V).
      - The step is a PMOS copy of the bias core current (pbias) into an rhigh resistor, so it follows neither the supply nor, to first order, the temperature. Own row offset_trimmed_supply_move: calibrate at 1.08 V with the planted 5 mV, move avdd to 1.32 V after done, trimmed offset within 1 mV at every corner.
-     - trimdac: span 22.5, 19.9 and 22.9 mV at tt, ss_cold and ff_hot (schematic). offset_trimmed_supply_move: see the README. offset_trimmed_slow_ramp still misses at tt (2.13 mV, extracted integ2): its cause is the search starting before OTA2 works (R2), not the step.
+     - trimdac: span 22.5, 19.9 and 22.9 mV at tt, ss_cold and ff_hot (schematic). offset_trimmed_supply_move (.ci/run of 2026-12-24, extracted integ2): 1.72, 2.36 and 1.54 mV at tt, ss_cold and ff_hot, missed and listed. The untrimmed offset moves by 1.6 mV over the same supply step at ss_cold (signoff sim), so most of the error is not the trim step's; its cause is not found. offset_trimmed_slow_ramp still misses at tt and ff_hot (2.19 and 1.60 mV, .ci/run, extracted integ2): its cause is the search starting before OTA2 works (R2), not the step.
    * - RV4
      - serious
      - Once integ2 is extracted its devices are renumbered, so an alter of the pair's delvto no longer reaches OTA2 and the planted 5 mV would vanish.
@@ -116,7 +116,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - The trimdac bench gave each code its own OTA2 and DAC, so under mismatch a step between two codes carried two OTAs' offsets.
      - One OTA2 and one DAC per run, with the code stepped by alter inside the run. Own rows on 20 seeds at tt: both spans at least 16 mV, and the step at each major carry (15 to 16, 31 to 32, 47 to 48) between 0.5 and 1.5 LSB.
-     - trimdac at the three corners: carries 0.98, 0.94 and 0.98 LSB at tt (schematic, no mismatch). 20 seeds: see the README.
+     - trimdac at the three corners: carries 0.98, 0.94 and 0.98 LSB at tt (schematic, no mismatch). 20 seeds at tt (.ci/run of 2026-12-24): spans 18.2 to 26.3 mV, carries 0.83 to 1.07, 0.61 to 1.17 and 0.83 to 1.07 LSB, all met.
    * - RV7
      - serious
      - The drawn block had no configuration of kind analog.

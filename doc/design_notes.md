@@ -64,4 +64,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Simulator stops
 
 - xtrtol = 7 takes back the sevenfold truncation-error tightening that the XSPICE bridges impose and halves the timepoints of a trim run with the same code and offsets, but with it the ring and the tone at tt both stopped at 15.633 us ('timestep too small', no node recorded), 8 ns after a clock rise while the clock generator's phase-2 RC node crossed its inverter's threshold, and a trim run with avdd moved after done stopped at 23.93 us, 7 ns after a clock fall. It is not used.
-- A copy of the ring stop that saves every node shows no step down to 6e-20 s converging from the last accepted point (15.63316 us), with only the clock generator moving fast. The same copy runs through with chgtol = 1e-16 (2.4 times the timepoints) or without cshunt. Without xtrtol, seed 13 at -40 C stopped at 0.639 us of the supply ramp the same way. The cause is not found.
+- A copy of the ring stop that saves every node shows no step down to 6e-20 s converging from the last accepted point (15.63316 us), with only the clock generator moving fast. The same copy runs through with chgtol = 1e-16 (2.4 times the timepoints) or without cshunt. Without xtrtol, seed 13 at -40 C stopped at 0.639 us of the supply ramp the same way. That stop repeats with 1 Tohm on each resistor's thermal node and goes with rshunt = 1e12, while rshunt does not remove the ring stop, and another trim stop repeated exactly with itl4 = 100, so each remedy only moves the step sequence. The cause is not found.
