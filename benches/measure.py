@@ -75,6 +75,10 @@ def first_crossing(time, value, level, rising=True):
     return found[0]
 
 
+def median_period(time, clock):
+    return np.median(np.diff(crossings(time, clock, 0.5 * np.max(clock), False)))
+
+
 def sample_instants(time, clock, after, count):
     """Instants just before each clock fall after a time."""
     level = 0.5 * (np.max(clock) + np.min(clock))
@@ -122,7 +126,7 @@ def settled_level(sequence, a1=NOMINAL_A1, a2=NOMINAL_A2):
 def ring(path, count):
     time, signals = load(path, ["out", "clk", "done"])
     done = first_crossing(time, signals["done"], 0.5 * np.max(signals["done"]))
-    clock_period = np.median(np.diff(crossings(time, signals["clk"], 0.5 * np.max(signals["clk"]), False)))
+    clock_period = median_period(time, signals["clk"])
     instants = sample_instants(time, signals["clk"], done + 2 * clock_period, count)
     fit = ring_fit(sampled(time, signals["out"], instants))
     f0 = fit["omega"] / (2 * math.pi * clock_period)
@@ -212,7 +216,7 @@ def distortion_dbc(phasors):
 
 def tone(path, frequency, periods):
     time, signals = load(path, ["out", "in", "clk", "done"])
-    clock_period = np.median(np.diff(crossings(time, signals["clk"], 0.5 * np.max(signals["clk"]), False)))
+    clock_period = median_period(time, signals["clk"])
     phasors, reference = tone_window(time, signals, clock_period, frequency, periods)
     longer, _ = tone_window(time, signals, clock_period, frequency, periods + LONG_WINDOW_EXTRA_PERIODS)
     return {"gain_db": 20 * math.log10(abs(phasors[0] / reference)),
@@ -226,7 +230,7 @@ def offset(path, count):
     time, signals = load(path, ["out", "clk", "done", "untrim"])
     done = first_crossing(time, signals["done"], 0.5 * np.max(signals["done"]))
     untrim = first_crossing(time, signals["untrim"], 0.5 * np.max(signals["untrim"]))
-    clock_period = np.median(np.diff(crossings(time, signals["clk"], 0.5 * np.max(signals["clk"]), False)))
+    clock_period = median_period(time, signals["clk"])
     if untrim - done < (count + 1) * clock_period:
         raise MeasureError(f"only {(untrim - done) / clock_period:.1f} clock periods from done to the override")
 
