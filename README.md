@@ -57,7 +57,7 @@ Not built yet, and so on the pending list: the Python model (Q, THD and f0 agree
 ![ring after release at the three corners](doc/ring.png)
 ![integ2 layout](doc/integ2_layout.png)
 
-The tone and ring plots are drawn by scripts/plots.py from the waveforms of the whole run of the previous step (schematic integ2); they were not redrawn from this run.
+The tone and ring plots are drawn by scripts/plots.py (matplotlib) from the waveforms of the .ci/run of 2026-12-24 that the table comes from, integ2 extracted.
 
 ## Commands
 

@@ -16,6 +16,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - A scaled NMOS return-sink mirror ran 67% high at ss_cold and lowered the LSB there by 13%. It is rebuilt from 32 PMOS unit copies into a 1:1 NMOS mirror.
 - The trimdac bench's operating point with a behavioural unity feedback failed at ss_cold (gmin and source stepping both failed). The bench now sweeps the open-loop input by .dc in 10 uV steps.
 - The step voltage was a resistor fraction of avdd, so the step followed the supply: the LSB was 0.54 to 0.71 mV over the corners, and a code found at one supply was wrong at another. The step is now a PMOS copy of the bias core current (mirrored from pbias) into an rhigh resistor, 2 um by 4.8 um. The core current is a gate-source difference over rppd and rhigh falls with temperature, so the step follows neither the supply nor, to first order, the temperature. Span 22.5, 19.9 and 22.9 mV and LSB 0.709, 0.628 and 0.720 mV at tt, ss_cold and ff_hot (`signoff sim signoff/pritone.toml trimdac`, schematic). The plan's 0.6 mV LSB and its 18 mV span cannot both hold at every corner, because together they need the span within 18 to 19 mV; the span was kept.
+- With the step from the bias core the trim still follows avdd. The own row offset_trimmed_supply_move (calibrate at 1.08 V with the planted 5 mV, avdd to 1.32 V after done) misses on the schematic too: 1.16 mV at tt and 1.09 mV at ss_cold (`signoff sim signoff/pritone.toml trim --schematic --samples 0`, 2026-12-24), against 1.72 and 2.36 mV with integ2 extracted. At ss_cold the trimdac bench gives a span of 19.95 mV at 1.08 V and 21.99 mV at 1.32 V (run folder copies with vdd changed, schematic), 10% more; over the 7 codes from mid code to the planted offset that is about 0.45 mV, so the DAC alone does not account for the 1.3 mV shift of the trimmed offset. Cause not found.
 - The trimdac bench gave each code its own OTA2 and DAC, so under mismatch a step between two codes carried the offsets of two OTAs. One OTA2 and one DAC now serve every code, stepped by alter inside the run, and each code's crossing is found by a coarse sweep and a 5 uV sweep around it (35 s a corner instead of 75 s).
 
 ## Estimated wire loads
@@ -59,9 +60,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The span of the drawn integ2 read 27.7 mV extracted against 22.5 mV on the schematic at tt. The C2 top plates carry 0.37 and 0.41 pF of wiring, which switches between VCMI and the virtual ground with C2, so an offset moves 22% more charge than the same V1 does. The figure is referred to V1 and includes this. Not changed: the wiring is a channel-routed first cut.
 - With the extracted integ2 a whole-filter run took 2.8 times the CPU per Newton iteration of the schematic one (trim, tt, 1.08 V, -40 C: 94047 iterations in 1061 s against 117426 in 473 s, with about 11 and 7 runs sharing the 8 cores). The 3011 coupling capacitors make the matrix denser. KLU solves a 6 us copy of that run in 75 s of transient time against 114 s with the default solver, with the same timepoints, so every whole-filter deck and integ2_trim use it.
 - The benches simulate build/extracted/integ2_sim.spice, which scripts/simnetlist.py writes from Magic's extraction: parallel fingers of one width merged into one device with ng fingers, the 50 shorted dummy capacitors dropped, and the 2411 wiring capacitors under 0.5 fF (1.6% of the 9.71 pF) dropped. A 6 us trim copy took 45.9 s of transient time against 73.2 s, with 18212 against 18464 iterations. A first version merged the fingers into one wider device without ng. That lost the narrow-width behaviour of the 1 um DAC units: integ2_trim read 11.65 mV against 27.7 mV, and the trim runs ended far off (-56 mV on the slow ramp). With ng it reads 27.64 mV (integ2_trim at tt), and the trim at tt gives code 37 and -0.34 mV as the unmerged netlist did (code 37, -0.39 mV).
-- On the extracted integ2 the search ends about 1 LSB low at tt and 1.2 V: code 30 with no planted offset, where the untrimmed offset is +0.52 mV, leaving -0.63 mV, and code 37 with the planted 5 mV, leaving -0.42 mV (V1-referred). The schematic leaves -0.008 mV at code 38. At -40 C and 1.08 V seven seeds trimmed within 0.22 mV. The wiring of the two sides is not balanced (o1p 299 and o1n 276 fF, v2p 968 and v2n 1001 fF, c2tp 368 and c2tn 413 fF), which is the likely cause; not shown by a run yet.
+- On the extracted integ2 the search ends about 1 LSB low at tt and 1.2 V: code 30 with no planted offset, where the untrimmed offset is +0.52 mV, leaving -0.63 mV, and code 37 with the planted 5 mV, leaving -0.42 mV (V1-referred). The schematic leaves -0.008 mV at code 38. At -40 C and 1.08 V seven seeds trimmed within 0.22 mV. The wiring of the two sides is not balanced (o1p 299 and o1n 276 fF, v2p 968 and v2n 1001 fF, c2tp 368 and c2tn 413 fF), which was the suspected cause; the next note tests it.
+- A routing with every p/n pair of integ2 on adjacent Metal3 tracks and Metal4 trunks of the same span between vss shields was drawn on 2026-12-24 and checked on a copy: 0 DRC errors, LVS match, scripts/rules.py clean, `signoff run signoff/integ2.toml` SIGNOFF PASS. Each pair's extracted wiring then matched within 2.5%, and cmpclk coupled 0.05 fF into each of o1p and o1n, against 11.7 and 0 fF. With it the tt trim (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, extracted) found code 38, as the schematic does, against 37, but left +0.49 mV against -0.42 mV. The supply-move case left 2.15 mV against 1.72 mV and the 50 us ramp 2.43 against 2.19 mV. The routing cost 13% of area and 32% more wiring capacitance: the C2 top plates carry 0.51 pF each, the drawn span rose to 30.96 mV at tt, and o1p to o1n coupling rose from 80 to 169 fF, a differential load on OTA2's first stage that no bench of the extracted integ2 checks yet. It is not taken: it was not run over the 60 trim seeds, and it does not mend the supply-move or slow-ramp misses.
 
 ## Simulator stops
 
 - xtrtol = 7 takes back the sevenfold truncation-error tightening that the XSPICE bridges impose and halves the timepoints of a trim run with the same code and offsets, but with it the ring and the tone at tt both stopped at 15.633 us ('timestep too small', no node recorded), 8 ns after a clock rise while the clock generator's phase-2 RC node crossed its inverter's threshold, and a trim run with avdd moved after done stopped at 23.93 us, 7 ns after a clock fall. It is not used.
 - A copy of the ring stop that saves every node shows no step down to 6e-20 s converging from the last accepted point (15.63316 us), with only the clock generator moving fast. The same copy runs through with chgtol = 1e-16 (2.4 times the timepoints) or without cshunt. Without xtrtol, seed 13 at -40 C stopped at 0.639 us of the supply ramp the same way. That stop repeats with 1 Tohm on each resistor's thermal node and goes with rshunt = 1e12, while rshunt does not remove the ring stop, and another trim stop repeated exactly with itl4 = 100, so each remedy only moves the step sequence. The cause is not found.
+- Read on copies of the stopped runs of the .ci/run of 2026-12-24 (trim, tt, -40 C, 1.08 V, seeds 2 and 13, extracted integ2) and of the 16 us ring copy with xtrtol = 7 (tt, schematic integ2):
+  - The Newton iteration cycles rather than converging slowly. With itl4 = 1000 the seed 2 copy stops at the same point, 0.643 us, after 14014 iterations at its last point (14 step cuts of 1000 each, against 1414 with the default limit of 100).
+  - The ring copy stops at the same instant, 15.6332 us, with the default solver, with KLU, with vntol = 1e-4 and when started unpowered with uic. So the stop belongs to the state of the circuit, not to the step sequence or the linear solver. Adding 1.6 fF to lag2 and early2b moves it to 11.7266 us (9.77364 us with uic), again 8 ns after a clock rise, where the phase-2 RC node crosses its inverter's threshold.
+  - Trim stops fall in the supply ramp at -40 C, or about 30 ns after a clock rise while the late phase 1 rises (13.70 us, and 4.915 us for seed 13 started with uic).
+  - With the four clock-generator resistors (rppd) replaced by ideal resistors of the same value, the ring copy runs through 16 us, and the first 0.7 us of seed 2 run through in 216 Newton iterations instead of 3224. Replacing either pair alone does the same. So does a 1% longer xe2r, which keeps the kit model, so this does not single out the resistor model.
+  - The zero-supply operating point fails dynamic and true gmin stepping and source stepping (singular matrix at an rppd internal node) and is found by the transient fallback, so every whole-filter run starts from small arbitrary node voltages. Starting unpowered with uic instead runs seed 2 through, but seed 13 then stops at 4.915 us.
+  - Seeds 2 and 13 run through the whole trim with the default solver: codes 39 and 39, trimmed -0.423 and -0.134 mV. Seed 1 gives -0.150 mV with it against -0.152 mV with KLU in the .ci/run (-0.131 mV with KLU and uic), so the figures do not depend on the solver to within 0.03 mV.
+- The cause is still not found. The evidence points to a Newton iteration without a nearby solution at the clock generator's RC edges and in the low-supply part of the ramp. The runs keep KLU, the zero-supply operating point and xtrtol at its default, as in the .ci/run that these figures come from.
