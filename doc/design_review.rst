@@ -91,7 +91,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - Run cost: the whole sign-off run took 72 and 86 minutes, and a repeat on a clean clone lost the ff_hot ring to its 60-minute limit. Every whole-filter run prints 'Reducing trtol to 1 for xspice A devices', so the bridges and d_cosim tighten the truncation-error control of the whole circuit sevenfold.
      - xtrtol=7 was compared with the default, one run each at tt. It was not taken, because three of six whole-filter runs with it stopped with 'timestep too small'. The cost is cut instead by KLU (1.5 times less transient time on the extracted netlist), by a simulation netlist of the drawn integ2 with its parallel fingers merged (scripts/simnetlist.py, 1.6 times less), by a trim record of 4 samples trimmed and 4 untrimmed after done (27.5 us instead of 36 us), by a 160 us tone with the filter's ring fitted out (RV12), by running the ring first, and by running the two configurations side by side. The ring's limit is 100 minutes.
-     - trim at tt with and without xtrtol=7 (schematic integ2, 39.5 us): code 38 both, trimmed -0.00809 and -0.00808 mV, untrimmed -4.5724 and -4.5722 mV; 12826 against 24858 accepted timepoints, 79555 against 117426 iterations, 328 against 473 s. Ring and tone with xtrtol=7 both stopped at 15.633 us, 8 ns after a clock rise while the clock generator's phase-2 RC node passed its inverter's threshold, so they gave no f0, Q, gain or THD; without it the tone gives 12.075 dB and -113.9 dBc and the ring 31.985 kHz with Q 4.019 (188069 timepoints, 3458 s). The trim run with avdd moved after done stopped at 23.93 us with xtrtol=7, 7 ns after a clock fall. Cost without it: 11.3 s of CPU per clock cycle at tt (tone, 114020 timepoints in 160 us, 1811 s). Whole .ci/run of 2026-12-24 with the extracted integ2: 66 minutes on 8 cores, against the 50-minute aim (pending); ring runs 2870 to 2975 s of CPU each. Counted from rusage of that run (ring, tt): 210536 accepted and 93298 rejected timepoints and 972663 Newton iterations in 266 us, about 790, 350 and 3660 per clock cycle; device evaluation takes 2541 of the 2870 s. The trim record cannot be shortened further: measure.py needs 5 clock periods between done (16.6 us at the latest) and the override at 22 us, and 4.5 after it.
+     - trim at tt with and without xtrtol=7 (schematic integ2, 39.5 us): code 38 both, trimmed -0.00809 and -0.00808 mV, untrimmed -4.5724 and -4.5722 mV; 12826 against 24858 accepted timepoints, 79555 against 117426 iterations, 328 against 473 s. Ring and tone with xtrtol=7 both stopped at 15.633 us, 8 ns after a clock rise while the clock generator's phase-2 RC node passed its inverter's threshold, so they gave no f0, Q, gain or THD; without it the tone gives 12.075 dB and -113.9 dBc and the ring 31.985 kHz with Q 4.019 (188069 timepoints, 3458 s). The trim run with avdd moved after done stopped at 23.93 us with xtrtol=7, 7 ns after a clock fall. Cost without it: 11.3 s of CPU per clock cycle at tt (tone, 114020 timepoints in 160 us, 1811 s). Whole .ci/run of 2026-12-24 with the extracted integ2: 66 minutes on 8 cores, and 69 minutes on a repeat with the same netlists (commit 69aa27a), against the 50-minute aim (pending); ring runs 2870 to 2975 s of CPU each. Counted from rusage of that run (ring, tt): 210536 accepted and 93298 rejected timepoints and 972663 Newton iterations in 266 us, about 790, 350 and 3660 per clock cycle; device evaluation takes 2541 of the 2870 s. The trim record cannot be shortened further: measure.py needs 5 clock periods between done (16.6 us at the latest) and the override at 22 us, and 4.5 after it.
    * - RV2
      - serious
      - One trim seed (11 at 27 C) stopped at 13.70 us with 'timestep too small', so offset_trimmed had no value.

@@ -49,7 +49,7 @@ integ2 is drawn and extracted; every bench that holds it simulates its extracted
 | integ2 DRC, LVS | 0 errors, match | 0, 356 devices and 30 ports match | layout | met |
 | LU.b and wide-line spacing (scripts/rules.py) | 0 | 0 | layout | met |
 
-The whole `.ci/run` took 66 minutes of wall time (3968 s), against the 50-minute aim of this step (pending). The three ring runs took 2870, 2892 and 2975 s of CPU and the tone 1718 s; the 69 trim runs took most of the rest.
+The whole `.ci/run` took 66 minutes of wall time (3968 s), against the 50-minute aim of this step (pending). A second `.ci/run` of the same netlists and decks later that day, on a clean clone with an empty HOME (commit 69aa27a, documentation changes only), took 69 minutes (4166 s) and gave the same values.csv and the same trim figures. The three ring runs took 2870, 2892 and 2975 s of CPU and the tone 1718 s; the 69 trim runs took most of the rest.
 
 Not built yet, and so on the pending list: the Python model (Q, THD and f0 agreement rows), the noise estimate, the OpenROAD flow of the calibration logic, and the model fault. The layout fault (a Metal1 gate pad under the minimum area) is caught by drc.
 
