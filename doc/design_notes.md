@@ -74,4 +74,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - With the four clock-generator resistors (rppd) replaced by ideal resistors of the same value, the ring copy runs through 16 us, and the first 0.7 us of seed 2 run through in 216 Newton iterations instead of 3224. Replacing either pair alone does the same. So does a 1% longer xe2r, which keeps the kit model, so this does not single out the resistor model.
   - The zero-supply operating point fails dynamic and true gmin stepping and source stepping (singular matrix at an rppd internal node) and is found by the transient fallback, so every whole-filter run starts from small arbitrary node voltages. Starting unpowered with uic instead runs seed 2 through, but seed 13 then stops at 4.915 us.
   - Seeds 2 and 13 run through the whole trim with the default solver: codes 39 and 39, trimmed -0.423 and -0.134 mV. Seed 1 gives -0.150 mV with it against -0.152 mV with KLU in the .ci/run (-0.131 mV with KLU and uic), so the figures do not depend on the solver to within 0.03 mV.
+- xtrtol = 3, on a copy of the .ci/run's trim at tt, -40 C, 1.08 V, seed 1 (extracted integ2): 14125 accepted timepoints and 72280 iterations against 20371 and 93936, code 37 both, trimmed -0.1519 against -0.1516 mV, untrimmed -4.5456 against -4.5438 mV. The 16 us ring copy (schematic integ2) that stops at 15.6332 us with xtrtol = 7 runs through with xtrtol = 3. Not taken: the whole set of runs was not run with it, and one copy that runs through says nothing about the other 74.
 - The cause is still not found. The evidence points to a Newton iteration without a nearby solution at the clock generator's RC edges and in the low-supply part of the ramp. The runs keep KLU, the zero-supply operating point and xtrtol at its default, as in the .ci/run that these figures come from.
