@@ -61,7 +61,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - With the extracted integ2 a whole-filter run took 2.8 times the CPU per Newton iteration of the schematic one (trim, tt, 1.08 V, -40 C: 94047 iterations in 1061 s against 117426 in 473 s, with about 11 and 7 runs sharing the 8 cores). The 3011 coupling capacitors make the matrix denser. KLU solves a 6 us copy of that run in 75 s of transient time against 114 s with the default solver, with the same timepoints, so every whole-filter deck and integ2_trim use it.
 - The benches simulate build/extracted/integ2_sim.spice, which scripts/simnetlist.py writes from Magic's extraction: parallel fingers of one width merged into one device with ng fingers, the 50 shorted dummy capacitors dropped, and the 2411 wiring capacitors under 0.5 fF (1.6% of the 9.71 pF) dropped. A 6 us trim copy took 45.9 s of transient time against 73.2 s, with 18212 against 18464 iterations. A first version merged the fingers into one wider device without ng. That lost the narrow-width behaviour of the 1 um DAC units: integ2_trim read 11.65 mV against 27.7 mV, and the trim runs ended far off (-56 mV on the slow ramp). With ng it reads 27.64 mV (integ2_trim at tt), and the trim at tt gives code 37 and -0.34 mV as the unmerged netlist did (code 37, -0.39 mV).
 - On the extracted integ2 the search ends about 1 LSB low at tt and 1.2 V: code 30 with no planted offset, where the untrimmed offset is +0.52 mV, leaving -0.63 mV, and code 37 with the planted 5 mV, leaving -0.42 mV (V1-referred). The schematic leaves -0.008 mV at code 38. At -40 C and 1.08 V seven seeds trimmed within 0.22 mV. The wiring of the two sides is not balanced (o1p 299 and o1n 276 fF, v2p 968 and v2n 1001 fF, c2tp 368 and c2tn 413 fF), which was the suspected cause; the next note tests it.
-- A routing with every p/n pair of integ2 on adjacent Metal3 tracks and Metal4 trunks of the same span between vss shields was drawn on 2026-12-24 and checked on a copy: 0 DRC errors, LVS match, scripts/rules.py clean, `signoff run signoff/integ2.toml` SIGNOFF PASS. Each pair's extracted wiring then matched within 2.5%, and cmpclk coupled 0.05 fF into each of o1p and o1n, against 11.7 and 0 fF. With it the tt trim (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, extracted) found code 38, as the schematic does, against 37, but left +0.49 mV against -0.42 mV. The supply-move case left 2.15 mV against 1.72 mV and the 50 us ramp 2.43 against 2.19 mV. The routing cost 13% of area and 32% more wiring capacitance: the C2 top plates carry 0.51 pF each, the drawn span rose to 30.96 mV at tt, and o1p to o1n coupling rose from 80 to 169 fF, a differential load on OTA2's first stage that no bench of the extracted integ2 checks yet. It is not taken: it was not run over the 60 trim seeds, and it does not mend the supply-move or slow-ramp misses.
+- A routing with every p/n pair of integ2 on adjacent Metal3 tracks and Metal4 trunks of the same span between vss shields was drawn on 2026-12-24 in the working tree, checked there and then reverted: 0 DRC errors, LVS match, scripts/rules.py clean, `signoff run signoff/integ2.toml` SIGNOFF PASS. Each pair's extracted wiring then matched within 2.5%, and cmpclk coupled 0.05 fF into each of o1p and o1n, against 11.7 and 0 fF. With it the tt trim (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, extracted) found code 38, as the schematic does, against 37, but left +0.49 mV against -0.42 mV. The supply-move case left 2.15 mV against 1.72 mV and the 50 us ramp 2.43 against 2.19 mV. The routing cost 13% of area and 32% more wiring capacitance: the C2 top plates carry 0.51 pF each, the drawn span rose to 30.96 mV at tt, and o1p to o1n coupling rose from 80 to 169 fF, a differential load on OTA2's first stage that no bench of the extracted integ2 checks yet. It is not taken: it was not run over the 60 trim seeds, and it does not mend the supply-move or slow-ramp misses.
 
 ## Simulator stops
 
