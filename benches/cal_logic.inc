@@ -32,18 +32,30 @@ acal_outputs [cal_rst_d cal_clr_d cal_cmpen_d cal_half_q cal_done_d
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal.vvp"] delay=200p
 .model cal_dac dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=100p t_fall=100p
 
-* output buffers
-xcal_rst_buffer rst cal_rst_a dvdd vss sg13g2_buf_1
-xcal_clr_buffer clr cal_clr_a dvdd vss sg13g2_buf_1
-xcal_cmpen_buffer cmpen cal_cmpen_a dvdd vss sg13g2_buf_1
-xcal_half_buffer half cal_half_a dvdd vss sg13g2_buf_1
-xcal_done_buffer done cal_done_a dvdd vss sg13g2_buf_1
-xcal_trim5_buffer trim5 cal_trim5_a dvdd vss sg13g2_buf_1
-xcal_trim4_buffer trim4 cal_trim4_a dvdd vss sg13g2_buf_1
-xcal_trim3_buffer trim3 cal_trim3_a dvdd vss sg13g2_buf_1
-xcal_trim2_buffer trim2 cal_trim2_a dvdd vss sg13g2_buf_1
-xcal_trim1_buffer trim1 cal_trim1_a dvdd vss sg13g2_buf_1
-xcal_trim0_buffer trim0 cal_trim0_a dvdd vss sg13g2_buf_1
+* output drivers: the bridge level times dvdd, through the output resistance of a buf_1
+* kit buffers here took a tenth of the whole filter's device evaluations
+bcal_rst_driver cal_rst_out 0 v=v(dvdd)*v(cal_rst_a)/{dvdd}
+rcal_rst_driver cal_rst_out rst 4k
+bcal_clr_driver cal_clr_out 0 v=v(dvdd)*v(cal_clr_a)/{dvdd}
+rcal_clr_driver cal_clr_out clr 4k
+bcal_cmpen_driver cal_cmpen_out 0 v=v(dvdd)*v(cal_cmpen_a)/{dvdd}
+rcal_cmpen_driver cal_cmpen_out cmpen 4k
+bcal_half_driver cal_half_out 0 v=v(dvdd)*v(cal_half_a)/{dvdd}
+rcal_half_driver cal_half_out half 4k
+bcal_done_driver cal_done_out 0 v=v(dvdd)*v(cal_done_a)/{dvdd}
+rcal_done_driver cal_done_out done 4k
+bcal_trim5_driver cal_trim5_out 0 v=v(dvdd)*v(cal_trim5_a)/{dvdd}
+rcal_trim5_driver cal_trim5_out trim5 4k
+bcal_trim4_driver cal_trim4_out 0 v=v(dvdd)*v(cal_trim4_a)/{dvdd}
+rcal_trim4_driver cal_trim4_out trim4 4k
+bcal_trim3_driver cal_trim3_out 0 v=v(dvdd)*v(cal_trim3_a)/{dvdd}
+rcal_trim3_driver cal_trim3_out trim3 4k
+bcal_trim2_driver cal_trim2_out 0 v=v(dvdd)*v(cal_trim2_a)/{dvdd}
+rcal_trim2_driver cal_trim2_out trim2 4k
+bcal_trim1_driver cal_trim1_out 0 v=v(dvdd)*v(cal_trim1_a)/{dvdd}
+rcal_trim1_driver cal_trim1_out trim1 4k
+bcal_trim0_driver cal_trim0_out 0 v=v(dvdd)*v(cal_trim0_a)/{dvdd}
+rcal_trim0_driver cal_trim0_out trim0 4k
 
 * wire
 ccal_rst_wire rst vss 10f

@@ -378,9 +378,19 @@ def main(gds_path, png_path):
     rest_rows = pack(drawing, [tile for device in rest for tile in segments(drawing, device)], width)
     pair_rows = pack(drawing, pair_tiles, width)
 
+    # the comparator's drain and decision pairs are routed as matched pairs, because 16 fF more wiring on one
+    # drain node gave the comparator an offset above 16 mV, which moved the trim search by half an lsb
+    all_rows = rest_rows + pair_rows + source_rows + cap_rows
+    names = {net for row in all_rows for _, tile in row for net, *_ in tile.pins}
+    partner = {}
+    for net in names:
+        if net.startswith("xcmp/") and net.endswith("p") and net[:-1] + "n" in names:
+            partner[net], partner[net[:-1] + "n"] = net[:-1] + "n", net
+    pairs = sorted(net for net in partner if net.endswith("p"))
+
     # rows bottom up, each with a channel of tracks above it
     channels, y = [], 0
-    for row in rest_rows + pair_rows + source_rows + cap_rows:
+    for row in all_rows:
         y -= min(tile.bottom for _, tile in row)
         pins = []
         for x, tile in row:
@@ -396,34 +406,84 @@ def main(gds_path, png_path):
                         break
                     run.append(later)
                 drawing.box("NWell", x + tile.left, y - 310, run[-1][0] + run[-1][1].right, y + max(one.top for _, one in run))
-        base = y + max(tile.top for _, tile in row) + 500
-        nets = list(dict.fromkeys(net for net, *_ in sorted(pins, key=lambda pin: pin[1])))
-        tracks = {net: base + 300 + at * TRACK for at, net in enumerate(nets)}
-        channels.append((pins, tracks))
-        y = base + len(nets) * TRACK + ROW_GAP
 
-    # tracks, stubs and trunks
+        # both partners get a track wherever either has a pin, side by side between two vss shields, and the
+        # pair swaps sides from channel to channel so that neither partner's stubs always cross the other
+        present = {net for net, *_ in pins} | {partner[net] for net, *_ in pins if net in partner}
+        tracks, shields = {}, []
+        for net in pairs:
+            if net not in present:
+                continue
+
+            # a pair whose pins all lie right of the row's tall tiles runs low, so its stubs match those of its partner rows
+            left = min(x for name, x, *_ in pins if name in (net, partner[net])) - 1000
+            low = y + max(tile.top for x, tile in row if x + tile.right > left) + 800
+            if not shields or shields[-1][0] < low:
+                shields.append((max(low, shields[-1][0] + TRACK) if shields else low, set()))
+            track = shields[-1][0]
+            shields[-1][1].add(net)
+            first, second = (net, partner[net]) if len(channels) % 2 == 0 else (partner[net], net)
+            tracks[first], tracks[second] = track + TRACK, track + 2 * TRACK
+            shields.append((track + 3 * TRACK, {net}))
+
+        # other nets above the pairs, by their leftmost pin
+        track = max([y + max(tile.top for _, tile in row) + 800] + [shield + TRACK for shield, _ in shields[-1:]])
+        for net in dict.fromkeys(net for net, *_ in sorted(pins, key=lambda pin: pin[1])):
+            if net not in partner:
+                tracks[net] = track
+                track += TRACK
+        channels.append((pins, tracks, shields))
+        y = max([*tracks.values()] + [shield for shield, _ in shields]) + TRACK - 300 + ROW_GAP
+
+    # trunks: ground first, then each pair between vss shields, then the rest
     seen = {}
-    for _, tracks in channels:
+    for _, tracks, _ in channels:
         for net in tracks:
             seen[net] = seen.get(net, 0) + 1
-    trunked = [net for net in ports + INNER if net in seen or net in ports] + sorted(net for net, count in seen.items() if count > 1 and net not in ports + INNER)
-    right = max(x + tile.right for row in rest_rows + pair_rows + source_rows + cap_rows for x, tile in row) + 3000
-    trunks = {net: right + at * TRACK for at, net in enumerate(trunked)}
+    wanted = [net for net in ports + INNER if net in seen or net in ports] + sorted(net for net, count in seen.items() if count > 1 and net not in ports + INNER)
+    column = [ground]
+    for net in pairs:
+        if net in wanted or partner[net] in wanted:
+            column += [net, partner[net], ("shield", net)]
+    column += [net for net in wanted if net != ground and net not in partner]
+    right = max(x + tile.right for row in all_rows for x, tile in row) + 3000
+    trunks = {net: right + at * TRACK for at, net in enumerate(column)}
+
+    # tracks and stubs
     spans = {}
-    for pins, tracks in channels:
+
+    def reach(net, track):
+        drawing.square("Via3", trunks[net], track, VIA // 2)
+        low, high = spans.get(net, (track, track))
+        spans[net] = (min(low, track), max(high, track))
+
+    for pins, tracks, shields in channels:
         for net, x, pin_y, layer in pins:
             track = tracks[net]
             drawing.box(layer, x - STUB // 2, pin_y - 145, x + STUB // 2, track + 145)
             drawing.square("Via2" if layer == "Metal2" else "Via3", x, track, VIA // 2)
         for net, track in tracks.items():
-            xs = [x for name, x, *_ in pins if name == net]
-            end = trunks.get(net, max(xs))
-            drawing.box("Metal3", min(xs) - 300, track - TRACK_WIDTH // 2, max(max(xs) + 300, min(xs) + 1000, end + 300), track + TRACK_WIDTH // 2)
+            group = {net, partner.get(net, net)}
+            xs = [x for name, x, *_ in pins if name in group]
+            ends = [trunks[name] for name in group if name in trunks] or [max(xs)]
+            drawing.box("Metal3", min(xs) - 300, track - TRACK_WIDTH // 2, max(max(xs) + 300, min(xs) + 1000, max(ends) + 300), track + TRACK_WIDTH // 2)
             if net in trunks:
-                drawing.square("Via3", end, track, VIA // 2)
-                low, high = spans.get(net, (track, track))
-                spans[net] = (min(low, track), max(high, track))
+                reach(net, track)
+        for track, bordering in shields:
+            xs = [x for name, x, *_ in pins if partner.get(name, name) in bordering or name in bordering]
+            guards = [("shield", net) for net in bordering if ("shield", net) in trunks]
+            ends = [trunks[ground]] + [trunks[name] for name in guards] + [trunks[partner[net]] for net in bordering if partner[net] in trunks]
+            drawing.box("Metal3", min(xs) - 300, track - TRACK_WIDTH // 2, max(max(xs) + 300, max(ends) + 300), track + TRACK_WIDTH // 2)
+            for name in [ground] + guards:
+                reach(name, track)
+
+    # a shield trunk covers both pairs beside it
+    for at, net in enumerate(column):
+        if isinstance(net, tuple):
+            for name in column[at - 2:at + 3]:
+                if name in partner and name in spans:
+                    low, high = spans.get(net, spans[name])
+                    spans[net] = (min(low, spans[name][0]), max(high, spans[name][1]))
 
     # trunks and labels
     for net, x in trunks.items():
