@@ -91,12 +91,12 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - Run cost: the whole sign-off run took 72 and 86 minutes, and a repeat on a clean clone lost the ff_hot ring to its 60-minute limit. Every whole-filter run prints 'Reducing trtol to 1 for xspice A devices', so the bridges and d_cosim tighten the truncation-error control of the whole circuit sevenfold.
      - xtrtol=7 was compared with the default, one run each at tt. It was not taken, because three of six whole-filter runs with it stopped with 'timestep too small'. The cost is cut instead by KLU (1.5 times less transient time on the extracted netlist), by a simulation netlist of the drawn integ2 with its parallel fingers merged (scripts/simnetlist.py, 1.6 times less), by a trim record of 4 samples trimmed and 4 untrimmed after done (27.5 us instead of 36 us), by a 160 us tone with the filter's ring fitted out (RV12), by running the ring first, and by running the two configurations side by side. The ring's limit is 100 minutes.
-     - trim at tt with and without xtrtol=7 (schematic integ2, 39.5 us): code 38 both, trimmed -0.00809 and -0.00808 mV, untrimmed -4.5724 and -4.5722 mV; 12826 against 24858 accepted timepoints, 79555 against 117426 iterations, 328 against 473 s. Ring and tone with xtrtol=7 both stopped at 15.633 us, 8 ns after a clock rise while the clock generator's phase-2 RC node passed its inverter's threshold, so they gave no f0, Q, gain or THD; without it the tone gives 12.075 dB and -113.9 dBc and the ring 31.985 kHz with Q 4.019 (188069 timepoints, 3458 s). The trim run with avdd moved after done stopped at 23.93 us with xtrtol=7, 7 ns after a clock fall. Cost without it: 11.3 s of CPU per clock cycle at tt (tone, 114020 timepoints in 160 us, 1811 s). Whole .ci/run of 2026-12-24 with the extracted integ2: 66 minutes on 8 cores, and 69 minutes on a repeat with the same netlists (commit 69aa27a), against the 50-minute aim (pending); ring runs 2870 to 2975 s of CPU each. Counted from rusage of that run (ring, tt): 210536 accepted and 93298 rejected timepoints and 972663 Newton iterations in 266 us, about 790, 350 and 3660 per clock cycle; device evaluation takes 2541 of the 2870 s. The trim record cannot be shortened further: measure.py needs 5 clock periods between done (16.6 us at the latest) and the override at 22 us, and 4.5 after it.
+     - trim at tt with and without xtrtol=7 (schematic integ2, 39.5 us): code 38 both, trimmed -0.00809 and -0.00808 mV, untrimmed -4.5724 and -4.5722 mV; 12826 against 24858 accepted timepoints, 79555 against 117426 iterations, 328 against 473 s. Ring and tone with xtrtol=7 both stopped at 15.633 us, 8 ns after a clock rise while the clock generator's phase-2 RC node passed its inverter's threshold, so they gave no f0, Q, gain or THD; without it the tone gives 12.075 dB and -113.9 dBc and the ring 31.985 kHz with Q 4.019 (188069 timepoints, 3458 s). The trim run with avdd moved after done stopped at 23.93 us with xtrtol=7, 7 ns after a clock fall. Cost without it: 11.3 s of CPU per clock cycle at tt (tone, 114020 timepoints in 160 us, 1811 s). Whole .ci/run of 2026-12-24 with the extracted integ2: 66 minutes on 8 cores, and 69 minutes on a repeat with the same netlists (commit 69aa27a), against the 50-minute aim (pending); ring runs 2870 to 2975 s of CPU each. Counted from rusage of that run (ring, tt): 210536 accepted and 93298 rejected timepoints and 972663 Newton iterations in 266 us, about 790, 350 and 3660 per clock cycle; device evaluation takes 2541 of the 2870 s. The trim record cannot be shortened further: measure.py needs 5 clock periods between done (16.6 us at the latest) and the override at 22 us, and 4.5 after it. On 2026-12-25 the eleven kit buffers that drove the logic's outputs became behavioural drivers (v(dvdd) times the bridge level through 4 kohm), which cut the load time per Newton iteration by 9% (2.54 to 2.32 ms, trim seed 1 at -40 C). xtrtol=3 was compared, one bench at each corner: ring f0 32.0703 against 32.0698 kHz and Q 3.9658 against 3.9654 at tt, 21% fewer iterations, tone 11.911 against 11.914 dB, the same trim codes, but the ring at ss_cold stopped at 24.92 us, so it is not taken. Whole .ci/run of 2026-12-25 (commit 56ad33b): 59 minutes (3525 s), rings 2535, 2474 and 2430 s of CPU, tone 1561 s, 69 trims 16797 s; the 50-minute aim is still missed (pending).
    * - RV2
      - serious
      - One trim seed (11 at 27 C) stopped at 13.70 us with 'timestep too small', so offset_trimmed had no value.
      - Not fixed at its cause. Every stop met today falls on a clock-generator transition and moves with the step control (xtrtol, cshunt, chgtol), which points at the step control near those edges rather than at a circuit fault, but the node or device was not found.
-     - From the last accepted points of the repeatable ring stop (tt, xtrtol=7): the last accepted point is 15.63316 us with the phase-2 RC node (xclock.slow2) at 0.544 V, where early2 starts to fall; no step down to 6e-20 s converged, and ngspice recorded no node. The same copy with chgtol=1e-16, or without cshunt, runs through 16 us, and with rshunt=1e12 it stops at the same point. A trim seed that stops at 0.639 us of the supply ramp (seed 13 at -40 C) stops at the same time with 1 Tohm on every resistor's thermal node and runs through with rshunt=1e12, and a trim run that stopped at 13.26 us stopped at the same time with itl4=100, so no one of these is the cause. In the .ci/run of 2026-12-24 seed 11 at 27 C ran through, and seeds 2 and 13 at -40 C stopped at 0.64 us of the supply ramp, so offset_trimmed still has no value for two runs (pending). Read on copies of those runs on 2026-12-24, after that .ci/run: with itl4=1000 the seed 2 stop takes 14014 iterations at its last point, so the Newton iteration cycles. The ring copy stops at the same 15.6332 us with KLU, with vntol=1e-4 and with uic, and 1.6 fF more at lag2 and early2b moves it to 11.7266 us, 8 ns after another clock rise. The four clock-generator rppd replaced by ideal resistors remove both stops, but so does xe2r 1% longer. Seeds 2 and 13 run through with the default solver (trimmed -0.423 and -0.134 mV). The cause is still open (design notes, Simulator stops).
+     - From the last accepted points of the repeatable ring stop (tt, xtrtol=7): the last accepted point is 15.63316 us with the phase-2 RC node (xclock.slow2) at 0.544 V, where early2 starts to fall; no step down to 6e-20 s converged, and ngspice recorded no node. The same copy with chgtol=1e-16, or without cshunt, runs through 16 us, and with rshunt=1e12 it stops at the same point. A trim seed that stops at 0.639 us of the supply ramp (seed 13 at -40 C) stops at the same time with 1 Tohm on every resistor's thermal node and runs through with rshunt=1e12, and a trim run that stopped at 13.26 us stopped at the same time with itl4=100, so no one of these is the cause. In the .ci/run of 2026-12-24 seed 11 at 27 C ran through, and seeds 2 and 13 at -40 C stopped at 0.64 us of the supply ramp, so offset_trimmed still has no value for two runs (pending). Read on copies of those runs on 2026-12-24, after that .ci/run: with itl4=1000 the seed 2 stop takes 14014 iterations at its last point, so the Newton iteration cycles. The ring copy stops at the same 15.6332 us with KLU, with vntol=1e-4 and with uic, and 1.6 fF more at lag2 and early2b moves it to 11.7266 us, 8 ns after another clock rise. The four clock-generator rppd replaced by ideal resistors remove both stops, but so does xe2r 1% longer. Seeds 2 and 13 run through with the default solver (trimmed -0.423 and -0.134 mV). Read on 2026-12-25 on the 0.7 us copy of seed 2: with every XSPICE device replaced by sources that hold the levels they drove and trtol=1 set by hand, it stops at the same 0.643232 us, and with the default trtol it runs through, so the stop is in the analog netlist under the bridges' step control. ngspice records no node there, so a device's convergence test keeps failing rather than a node's. Local copies of the kit's rppd model without its parasitic capacitances, depletion terms, contact resistance or velocity saturation, or with a larger thermal conductance, either stop at the same instant or run through no more reliably than the kit model with one resistor 1.2 nm longer. The cause is still open (design notes, Simulator stops).
    * - RV3
      - serious
      - The trim step was a resistor fraction of avdd, so a code found at one supply is wrong at another (about 1.1 mV for a 5 mV correction from 1.08 to 1.32 V).

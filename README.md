@@ -19,37 +19,37 @@ The design is described in doc/datasheet.md. doc/design_review.rst keeps the rev
 
 ## Results
 
-integ2 is drawn and extracted; every bench that holds it simulates its extracted netlist (build/extracted/integ2_sim.spice, capacitance only, parallel fingers merged), as the run folders' cells.spice show, though signoff's values.csv of signoff/pritone.toml labels these figures "schematic". The rest is schematic (kit transistors, MIM capacitors and poly resistors, estimated wire loads). None is from the model, which is not built yet. All figures come from one `.ci/run` on a clean clone with an empty HOME on 2026-12-24 (8 cores): signoff/integ2.toml ended SIGNOFF PASS and signoff/pritone.toml SIGNOFF OPEN, with every failure on the pending list. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C).
+integ2 is drawn and extracted; every bench that holds it simulates its extracted netlist (build/extracted/integ2_sim.spice, capacitance only, parallel fingers merged), as the run folders' cells.spice show, though signoff's values.csv of signoff/pritone.toml labels these figures "schematic". The rest is schematic (kit transistors, MIM capacitors and poly resistors, estimated wire loads). None is from the model, which is not built yet. All figures come from one `.ci/run` of commit 56ad33b on a clean clone with an empty HOME on 2026-12-25 (8 cores): signoff/integ2.toml ended SIGNOFF PASS and signoff/pritone.toml SIGNOFF OPEN, with every failure on the pending list. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C).
 
 | figure | limit | tt / ss_cold / ff_hot | netlist | margin, status |
 |---|---|---|---|---|
-| centre frequency, ring after a step (kHz) | 31.36 to 32.64 | 32.07 / 32.03 / 32.11 | integ2 extracted | 0.53 kHz, met |
-| Q of the same ring fit | 3.6 to 4.4 (judged on the model) | 3.97 / 3.98 / 3.95 | integ2 extracted | printed |
+| centre frequency, ring after a step (kHz) | 31.36 to 32.64 | 32.07 / 32.04 / 32.07 | integ2 extracted | 0.57 kHz, met |
+| Q of the same ring fit | 3.6 to 4.4 (judged on the model) | 3.96 / 3.97 / 3.95 | integ2 extracted | printed |
 | gain at 32 kHz, 0.6 Vpp output (dB) | 11 to 13, tt | 11.91 | integ2 extracted | 0.91 dB, met |
-| THD of that tone with the filter's ring fitted out, 2 and 4 periods (dBc) | -55 (judged on the model) | -99.7, -100.1 | integ2 extracted | printed |
+| THD of that tone with the filter's ring fitted out, 2 and 4 periods (dBc) | -55 (judged on the model) | -98.7, -98.6 | integ2 extracted | printed |
 | supply current while filtering (uA) | at most 280, tt | 218 | integ2 extracted | 62 uA, met |
-| OTA2 offset after trim, 60 seeds at 1.08 V and -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | -0.84 to 0.16, -1.005 to 0.41, -0.97 to 0.19; seeds 2 and 13 at -40 C stop in ngspice | integ2 extracted | missed (seed 12 at 27 C), pending |
-| OTA2 offset before trim, same runs, code 32 (mV) | printed | -6.87 to -4.01 | integ2 extracted | printed |
+| OTA2 offset after trim, 60 seeds at 1.08 V and -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | -0.21 to 0.70, -0.12 to 0.88, -0.08 to 1.17; seed 15 at -40 C stops in ngspice | integ2 extracted | missed (seed 14 at 85 C), pending |
+| OTA2 offset before trim, same runs, code 32 (mV) | printed | -7.08 to -4.81 | integ2 extracted | printed |
 | calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 / 16.6 / 15.6 | integ2 extracted | 8.4 us, met |
-| offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | 2.19 / -0.06 / 1.60 | integ2 extracted | missed, pending |
-| offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row, RV3) | 1.72 / 2.36 / 1.54 | integ2 extracted | missed, pending |
-| filter output offset after trim (mV) | printed | -0.71 / 0.01 / -0.54 | integ2 extracted | printed |
+| offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | 2.20 / -0.05 / 3.42 | integ2 extracted | missed, pending |
+| offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row, RV3) | 2.55 / 2.34 / 2.30 | integ2 extracted | missed, pending |
+| filter output offset after trim (mV) | printed | 0.16 / 0.72 / 1.24 | integ2 extracted | printed |
 | trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.5 / 19.9 / 22.9 | schematic | 3.9 mV, met |
 | trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 18.2 to 26.3 | schematic | 2.2 mV, met |
 | trim step across code 15, 31, 47, 20 seeds at tt (LSB) | 0.5 to 1.5 (own rows) | 0.83 to 1.07, 0.61 to 1.17, 0.83 to 1.07 | schematic | met |
-| trim span of the drawn integ2 alone, referred to V1 (mV) | at least 16 | 27.6 / 24.1 / 28.8 | integ2 extracted | 8.1 mV, met |
+| trim span of the drawn integ2 alone, referred to V1 (mV) | at least 16 | 27.7 / 24.2 / 28.8 | integ2 extracted | 8.2 mV, met |
 | comparator offset, sigma of 20 seeds at tt (mV) | printed | 2.21 | schematic | printed |
 | OTA1, OTA2 unity-gain bandwidth (MHz) | at least 5 | 8.4 / 12.8 / 6.8; 12.3 / 22.4 / 8.9 | schematic | 1.8 MHz, met |
 | OTA1, OTA2 differential phase margin (deg) | at least 60 | 81 / 91 / 70; 95 / 99 / 84 | schematic | 10 deg, met |
 | OTA1, OTA2 common-mode phase margin (deg) | at least 45 | 82 / 86 / 78; 87 / 91 / 84 | schematic | 33 deg, met |
 | switch residue, rising and falling step (%) | at most 0.05 | below 1e-4 at every corner | schematic | met |
 | bias start-up to 2% (us) | at most 10 | 1.91 / 2.00 / 1.90 | schematic | 8 us, met |
-| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.044 / 0.041 / 0.086 | integ2 extracted | met |
+| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.032 / 0.042 / 0.016 | integ2 extracted | met |
 | logic bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | logic | met |
 | integ2 DRC, LVS | 0 errors, match | 0, 356 devices and 30 ports match | layout | met |
 | LU.b and wide-line spacing (scripts/rules.py) | 0 | 0 | layout | met |
 
-The whole `.ci/run` took 66 minutes of wall time (3968 s), against the 50-minute aim of this step (pending). A second `.ci/run` of the same netlists and decks later that day, on a clean clone with an empty HOME (commit 69aa27a, documentation changes only), took 69 minutes (4166 s) and gave the same values.csv and the same trim figures. The three ring runs took 2870, 2892 and 2975 s of CPU and the tone 1718 s; the 69 trim runs took most of the rest.
+The whole `.ci/run` took 59 minutes of wall time (3525 s), against the 50-minute aim of this step (pending). The three ring runs took 2535, 2474 and 2430 s of CPU, the tone 1561 s and the 69 trim runs 16797 s. The two `.ci/run`s of 2026-12-24, before the behavioural logic drivers and the comparator routing, took 66 minutes (3968 s) and 69 minutes (4166 s, commit 69aa27a).
 
 Not built yet, and so on the pending list: the Python model (Q, THD and f0 agreement rows), the noise estimate, the OpenROAD flow of the calibration logic, and the model fault. The layout fault (a Metal1 gate pad under the minimum area) is caught by drc.
 
@@ -57,7 +57,7 @@ Not built yet, and so on the pending list: the Python model (Q, THD and f0 agree
 ![ring after release at the three corners](doc/ring.png)
 ![integ2 layout](doc/integ2_layout.png)
 
-The tone and ring plots are drawn by scripts/plots.py (matplotlib) from the waveforms of the .ci/run of 2026-12-24 that the table comes from, integ2 extracted.
+The tone and ring plots are drawn by scripts/plots.py (matplotlib) from the waveforms of the .ci/run of 2026-12-25 that the table comes from, integ2 extracted.
 
 ## Commands
 

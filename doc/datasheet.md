@@ -6,9 +6,9 @@ Pritone is a fully differential switched-capacitor band-pass biquad for the reso
 
 While en is low the calibration logic is held in reset, the filter inputs are ignored and both integrators are held at their idle voltages. When en is high and the bias block asserts ready, the logic searches the 6-bit trim code of OTA2 in 16 clock cycles and then releases both integrators in the same phi1 and raises done. The code is held until en falls.
 
-en may rise together with the supplies when both reach 1.08 V within 2 us: the trim bench does so at every corner. On any slower ramp, en must rise only after both supplies are above 1.08 V. With en rising at the start of a 50 us ramp the trim is 2.19 mV off at tt and 1.60 mV at ff_hot (trim bench with a planted 5 mV, row offset_trimmed_slow_ramp, .ci/run of 2026-12-24, integ2 extracted), and on a 100 us ramp at ss_cold the search ends while avdd is still near 0.82 V and leaves 4.9 mV (same bench, run once at ss_cold, schematic). The search then starts before OTA2 works, because ready's replica of the OTA2 pair does not hold it back far enough.
+en may rise together with the supplies when both reach 1.08 V within 2 us: the trim bench does so at every corner. On any slower ramp, en must rise only after both supplies are above 1.08 V. With en rising at the start of a 50 us ramp the trim is 2.20 mV off at tt and 3.42 mV at ff_hot (trim bench with a planted 5 mV, row offset_trimmed_slow_ramp, .ci/run of 2026-12-25, integ2 extracted), and on a 100 us ramp at ss_cold the search ends while avdd is still near 0.82 V and leaves 4.9 mV (same bench, run once at ss_cold, schematic). The search then starts before OTA2 works, because ready's replica of the OTA2 pair does not hold it back far enough.
 
-The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. The offset still moves with avdd after calibration: calibrated at 1.08 V with a planted 5 mV and then run at 1.32 V, the offset is 1.72, 2.36 and 1.54 mV at tt, ss_cold and ff_hot, outside 1 mV (row offset_trimmed_supply_move, .ci/run of 2026-12-24, integ2 extracted). Calibrate at the supply at which the filter runs, and calibrate again (en low, then high) after the supply has moved; the runs above show that a 240 mV move is too much, and smaller moves were not run.
+The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. The offset still moves with avdd after calibration: calibrated at 1.08 V with a planted 5 mV and then run at 1.32 V, the offset is 2.55, 2.34 and 2.30 mV at tt, ss_cold and ff_hot, outside 1 mV (row offset_trimmed_supply_move, .ci/run of 2026-12-25, integ2 extracted). Calibrate at the supply at which the filter runs, and calibrate again (en low, then high) after the supply has moved; the runs above show that a 240 mV move is too much, and smaller moves were not run.
 
 ## Output timing
 
@@ -56,6 +56,6 @@ With ideal ratios these give 31.997 kHz and a Q of 4.02.
 
 ## Layout of integ2
 
-integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 226.5 um by 527.9 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. Each device row has substrate or well ties at both ends and at least every 32 um.
+integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 227.5 um by 528.4 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. The comparator's drain and decision nodes are routed as matched pairs between ground shields, because a wiring difference of a few femtofarads there gives the comparator an offset of millivolts. Each device row has substrate or well ties at both ends and at least every 32 um.
 
 ![integ2 layout](integ2_layout.png)

@@ -62,7 +62,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The benches simulate build/extracted/integ2_sim.spice, which scripts/simnetlist.py writes from Magic's extraction: parallel fingers of one width merged into one device with ng fingers, the 50 shorted dummy capacitors dropped, and the 2411 wiring capacitors under 0.5 fF (1.6% of the 9.71 pF) dropped. A 6 us trim copy took 45.9 s of transient time against 73.2 s, with 18212 against 18464 iterations. A first version merged the fingers into one wider device without ng. That lost the narrow-width behaviour of the 1 um DAC units: integ2_trim read 11.65 mV against 27.7 mV, and the trim runs ended far off (-56 mV on the slow ramp). With ng it reads 27.64 mV (integ2_trim at tt), and the trim at tt gives code 37 and -0.34 mV as the unmerged netlist did (code 37, -0.39 mV).
 - On the extracted integ2 the search ends about 1 LSB low at tt and 1.2 V: code 30 with no planted offset, where the untrimmed offset is +0.52 mV, leaving -0.63 mV, and code 37 with the planted 5 mV, leaving -0.42 mV (V1-referred). The schematic leaves -0.008 mV at code 38. At -40 C and 1.08 V seven seeds trimmed within 0.22 mV. The wiring of the two sides is not balanced (o1p 299 and o1n 276 fF, v2p 968 and v2n 1001 fF, c2tp 368 and c2tn 413 fF), which was the suspected cause; the next note tests it.
 - A routing with every p/n pair of integ2 on adjacent Metal3 tracks and Metal4 trunks of the same span between vss shields was drawn on 2026-12-24 in the working tree, checked there and then reverted: 0 DRC errors, LVS match, scripts/rules.py clean, `signoff run signoff/integ2.toml` SIGNOFF PASS. Each pair's extracted wiring then matched within 2.5%, and cmpclk coupled 0.05 fF into each of o1p and o1n, against 11.7 and 0 fF. With it the tt trim (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, extracted) found code 38, as the schematic does, against 37, but left +0.49 mV against -0.42 mV. The supply-move case left 2.15 mV against 1.72 mV and the 50 us ramp 2.43 against 2.19 mV. The routing cost 13% of area and 32% more wiring capacitance: the C2 top plates carry 0.51 pF each, the drawn span rose to 30.96 mV at tt, and o1p to o1n coupling rose from 80 to 169 fF, a differential load on OTA2's first stage that no bench of the extracted integ2 checks yet. It is not taken: it was not run over the 60 trim seeds, and it does not mend the supply-move or slow-ramp misses.
-- The search's bias came from the comparator. Its drain nodes carried 91.5 and 107.0 fF of extracted wiring, and in the strongarm_offset deck (tt, schematic comparator) that imbalance put the offset outside the deck's 16 mV range, while 1.3 fF between the decision nodes alone gave -1.37 mV. Divided by OTA2's open-loop gain at the strobe (30 to 48) this is several tenths of a millivolt at the input, about half an LSB. Checked on copies of the tt trim run (extracted integ2, planted 5 mV, 2026-12-25): with the comparator's internal wiring capacitors removed the search found code 38 and left +0.40 mV against code 37 and -0.34 mV. Removing every clock coupling into the p/n pairs (15 capacitors, 143 fF) left code 37, and so did shielding cmpclk from o1p (11.7 fF), so neither was the cause. scripts/layout_integ2.py now routes the comparator's drain and decision pairs as matched pairs between vss shields: drains 118.3 and 118.5 fF, decisions 92.0 and 91.4 fF, area +0.5% (120187 um2). `signoff run signoff/integ2.toml` passed with it (DRC, LVS, spans 27.68, 24.15 and 28.79 mV).
+- The search's bias came from the comparator. Its drain nodes carried 91.5 and 107.0 fF of extracted wiring, and in the strongarm_offset deck (tt, schematic comparator) that imbalance put the offset outside the deck's 16 mV range, while 1.3 fF between the decision nodes alone gave -1.37 mV. Divided by OTA2's open-loop gain at the strobe (30 to 48) this is several tenths of a millivolt at the input, about half an LSB. Checked on copies of the tt trim run (extracted integ2, planted 5 mV, 2026-12-25): with the comparator's internal wiring capacitors removed the search found code 38 and left +0.40 mV against code 37 and -0.34 mV. Removing every clock coupling into the p/n pairs (15 capacitors, 143 fF) left code 37, and so did shielding cmpclk from o1p (11.7 fF), so neither was the cause. scripts/layout_integ2.py now routes the comparator's drain and decision pairs as matched pairs between vss shields: drains 118.3 and 118.5 fF, decisions 92.0 and 91.4 fF, area +0.5% (120187 um2). `signoff run signoff/integ2.toml` passed with it (DRC, LVS, spans 27.68, 24.15 and 28.79 mV). Over the 60 trim seeds (.ci/run of 2026-12-25) the trimmed offsets moved from -0.84 to 0.41 mV to -0.21 to 1.17 mV, so they now centre near +0.3 mV: a second bias of the other sign, which the comparator's had hidden. Its cause is not found.
 
 ## Simulator stops
 
@@ -84,3 +84,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - xtrtol = 3 in the whole-filter options, one bench at tt each (2026-12-25, old comparator routing, kit output buffers): ring f0 32.0703 kHz and Q 3.9658 against 32.0698 and 3.9654 without it, 771472 against 972663 iterations (2263 s); trim seeds at -40 C trim to the same codes (seed 1: code 37, -0.1519 against -0.1516 mV). The tone stopped at 13.70 us, as trim seed 11 at 27 C had without it. With the comparator routing and the behavioural output drivers below, the tone at tt ran through: 11.911 dB against 11.914 dB, THD -103.6 and -103.1 dBc against -99.7 and -100.1 dBc, 218.24 uA, 1247 s of CPU against 1718 s. The trim runs at tt stopped 3 times in 63 (seeds 2 and 4 at -40 C at 0.62 to 0.64 us, seed 7 at 85 C at 4.913 us), against 2 in the .ci/run without it. The ring at ss_cold stopped at 24.92 us, so f0_centre would have had no value there, while the ring at ff_hot ran through (32.0733 kHz) and the trims at ss_cold and ff_hot without mismatch ran. xtrtol = 3 is not taken: with it a binding row loses its value, and without it no ring or tone has stopped in three .ci/runs.
 - The eleven kit buffers that drove the logic's outputs into the filter took about a tenth of the device evaluations. They are now behavioural: the bridge level times v(dvdd) through 4 kohm, the order of a buf_1's output resistance, so the outputs still follow the supply ramp. Load time per Newton iteration fell from 2.54 to 2.32 ms (trim seed 1 at -40 C, tt).
 - The cause is still not found. The evidence points to a Newton iteration that a device's convergence test keeps failing, in the analog netlist, at the clock generator's edges and in the low-supply part of the ramp at -40 C. Each remedy tried moves the step sequence rather than the cause.
+
+## Trimmed offset
+
+offset_trimmed (60 seeds at 1.08 V and -40, 27 and 85 C, planted 5 mV, integ2 extracted) has missed in every whole run. The attempts, each with its run:
+
+1. cshunt = 1e-16 against the stops in the supply ramp (whole runs of 2026-12-24): the stops moved to other seeds and instants. Best figure of this design, .ci/run of 2026-12-24 (commit 69aa27a): 57 of 60 seeds within -1.005 to 0.41 mV, seed 12 at 27 C at -1.005 mV, seeds 2 and 13 at -40 C stopped.
+2. Every p/n pair of integ2 routed as a matched pair (2026-12-24, not taken): code 38 at tt instead of 37, +0.49 mV, 13% more area (see Drawn integ2).
+3. The comparator's pairs alone routed as matched pairs, and the behavioural logic drivers (.ci/run of 2026-12-25, commit 56ad33b): 58 seeds within -0.21 to 0.88 mV, seed 14 at 85 C at 1.172 mV, seed 15 at -40 C stopped at 0.644 us.
+
+Two causes remain open: the stops (Simulator stops) and the +0.3 mV centre of the residues, about a third of the extracted LSB of 0.87 mV (V1-referred).
+
