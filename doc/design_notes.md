@@ -95,3 +95,5 @@ offset_trimmed (60 seeds at 1.08 V and -40, 27 and 85 C, planted 5 mV, integ2 ex
 
 Two causes remain open: the stops (Simulator stops) and the +0.3 mV centre of the residues, about a third of the extracted LSB of 0.87 mV (V1-referred).
 
+The same 60 seeds on the schematic integ2 (`signoff sim signoff/pritone.toml trim --corner tt --schematic`, 2026-12-25, after the .ci/run) trim to -0.27 to 0.35, -0.44 to 0.46 and -0.28 to 0.37 mV at -40, 27 and 85 C, centred within 0.08 mV of zero, and seed 1 at -40 C stops at 0.654 us. So the +0.3 mV centre comes from the drawn integ2's wiring outside the comparator, and the trim itself meets the row on the schematic wherever ngspice runs through.
+
