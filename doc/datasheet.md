@@ -56,6 +56,6 @@ With ideal ratios these give 31.997 kHz and a Q of 4.02.
 
 ## Layout of integ2
 
-integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 227.5 um by 528.4 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. The comparator's drain and decision nodes are routed as matched pairs between ground shields, because a wiring difference of a few femtofarads there gives the comparator an offset of millivolts. Each device row has substrate or well ties at both ends and at least every 32 um.
+integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 227.5 um by 528.4 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. The comparator's drain and decision nodes are routed as matched pairs between ground shields, because a wiring difference of a few femtofarads there gives the comparator an offset of millivolts (1.3 fF between the decision nodes gave -1.37 mV in the strongarm_offset deck at tt, schematic comparator with the capacitance added, 2026-12-25). Each device row has substrate or well ties at both ends and at least every 32 um.
 
 ![integ2 layout](integ2_layout.png)
