@@ -28,12 +28,14 @@ layout: build/gds/integ2.gds
 build/gds/integ2.gds doc/integ2_layout.png &: scripts/layout_integ2.py cells/integ2.spice cells/ota.spice cells/trimdac.spice cells/strongarm.spice cells/tgate.spice cells/capa2.spice
 	$(PYTHON) scripts/layout_integ2.py build/gds/integ2.gds doc/integ2_layout.png
 
-# magic's extraction, then the netlist that the benches simulate: fingers merged, dummies and sub-0.5 fF wiring dropped
+# magic's extraction, then the netlist that the benches simulate: fingers merged, dummies and sub-0.5 fF wiring dropped.
+# ota2's pair keeps its schematic path, so that the trim benches plant their offset on it by delvto
 extracted: build/extracted/integ2_sim.spice
 
 build/extracted/integ2_sim.spice: build/gds/integ2.gds scripts/simnetlist.py
 	$(SIGNOFF) extract benches/extract.toml integ2
-	$(PYTHON) scripts/simnetlist.py build/extracted/integ2.spice $@
+	$(PYTHON) scripts/simnetlist.py build/extracted/integ2.spice $@ \
+	  --name xota.xpairp=o1p,wgp --name xota.xpairn=o1n,wgn
 
 # latch-up tie distance and wide-line spacing, measured apart from the kit's deck
 rules: layout
@@ -78,4 +80,6 @@ check: all test rules
 	done; wait; status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
 	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
-	done; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	done; echo "open items (signoff/pending):"; cat signoff/pending; \
+	echo "ngspice cost of the runs:"; $(PYTHON) scripts/runcost.py $(CONFIGS:signoff/%.toml=build/signoff/%) || status=1; \
+	exit $$status

@@ -6,9 +6,8 @@ acal_inputs [clk en cal_ready_level cal_cmp_level] [cal_clk_d cal_en_d cal_ready
 acal_logic [cal_clk_d cal_en_d cal_ready_d cal_cmp_d]
 + [cal_rst_d cal_clr_d cal_cmpen_d cal_half_d cal_done_d
 + cal_trim5_d cal_trim4_d cal_trim3_d cal_trim2_d cal_trim1_d cal_trim0_d] cal_logic
-* code override: from {untrim} on, the bench holds the dac at code 32 with half low, its first trial
-vcal_untrim cal_untrim_level 0 pwl(0 0 {untrim} 0 {untrim+1n} {dvdd})
-acal_untrim [cal_untrim_level] [cal_untrim_d] cal_adc
+* code override: while cal_untrim_d is high the dac holds code 32 with half low, its first trial.
+* the trim benches raise it from done (override.inc), every other bench holds it low
 acal_keep cal_untrim_d cal_keep_d cal_gate_inverter
 acal_half_gate [cal_half_d cal_keep_d] cal_half_q cal_gate_and
 acal_trim5_gate [cal_trim5_d cal_untrim_d] cal_trim5_q cal_gate_or

@@ -1,21 +1,22 @@
 pritone ota2 tail current and input common mode over the cycles after done
-.param ramp=2u move=1 vdd_after={vdd} plant=0.3u
-.param untrim=1
+.param ramp=2u move=1 vdd_after={vdd}
 .csparam tstop=42u
 .csparam period=976.5625n
 .include $ROOT/benches/filter.inc
 .include $ROOT/benches/cal_logic.inc
+* no code override
+acal_untrim [vss] [cal_untrim_d] cal_adc
 
 * inputs idle at the front end's common mode
 binp inp_s 0 v=v(avdd)/2
 binn inn_s 0 v=v(avdd)/2
 
-iplantp xdut.xint2.o1p 0 {plant}
-iplantn 0 xdut.xint2.o1n {plant}
-
 .save v(done) v(dvdd) v(xdut.xint2.wgp) v(xdut.xint2.wgn)
 .save @n.xdut.xint2.xota.xtailfixed.nsg13_lv_pmos[ids] @n.xdut.xint2.xota.xtailcm.nsg13_lv_pmos[ids]
 .control
+* 5 mv on ota2's pair, as the trim benches plant it
+let planted = @n.xdut.xint2.xota.xpairp.nsg13_lv_pmos[delvto] + 5m
+alter @n.xdut.xint2.xota.xpairp.nsg13_lv_pmos[delvto] = $&planted
 tran 50n $&tstop
 rusage all
 let tail = abs(@n.xdut.xint2.xota.xtailfixed.nsg13_lv_pmos[ids] + @n.xdut.xint2.xota.xtailcm.nsg13_lv_pmos[ids])

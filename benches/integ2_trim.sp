@@ -1,5 +1,5 @@
-integ2 alone: trim span from the integration rate of v2 with the clocks running
-.options klu num_threads=1 cshunt=1e-16 method=gear reltol=5e-4 abstol=1e-10 vntol=1e-5
+integ2 alone: trim span referred to ota2's input, from the integration rate of v2 with the clocks running
+.include $ROOT/benches/options.inc
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/tgate.spice
 .include $ROOT/cells/ota.spice
@@ -46,10 +46,9 @@ xbuf4 trim4 b4 dvdd vss sg13g2_buf_1
 xbuf5 trim5 b5 dvdd vss sg13g2_buf_1
 xbufhalf half bhalf dvdd vss sg13g2_buf_1
 
-* v1 from integ1's output: vcmo plus a differential level set by alter
-vdifference difference 0 0
-bv1p v1p_s 0 v = v(vcmo) + v(difference)/2
-bv1n v1n_s 0 v = v(vcmo) - v(difference)/2
+* v1 from integ1's output, held at vcmo
+bv1p v1p_s 0 v = v(vcmo)
+bv1n v1n_s 0 v = v(vcmo)
 rv1p v1p_s v1p 200
 rv1n v1n_s v1n 200
 
@@ -62,14 +61,13 @@ xcmpbuf cmpbuffered cmp avdd vss sg13g2_buf_1
 
 .save v(v2p) v(v2n) v(clk)
 .control
-* code 0, 32, 63, then 32 with 10 mv on v1
+* code 0, 32, 63, then 32 with 10 mv of threshold shift on ota2's pair, so the span is referred to ota2's input
 let codes = vector(4)
 let codes[0] = 0
 let codes[1] = 32
 let codes[2] = 63
 let codes[3] = 32
-let inputs = vector(4)*0
-let inputs[3] = 10m
+let shift = 10m
 let rates = vector(4)
 let index = 0
 while index < 4
@@ -80,8 +78,10 @@ while index < 4
     alter $source dc = $&level
     let weight = weight*2
   end
-  let level = inputs[index]
-  alter vdifference dc = $&level
+  if index eq 3
+    let planted = @n.xdut.xota.xpairp.nsg13_lv_pmos[delvto] + shift
+    alter @n.xdut.xota.xpairp.nsg13_lv_pmos[delvto] = $&planted
+  end
   tran 50n 17.2u
   * v2 20 ns before the clock falls, from the third cycle after release over eight cycles
   let v2 = v(v2p) - v(v2n)
@@ -91,11 +91,12 @@ while index < 4
   destroy all
   let index = index + 1
 end
-let per_volt = (rates[3] - rates[1])/10m
+let per_volt = (rates[3] - rates[1])/shift
 let span_low_mv = abs((rates[0] - rates[1])/per_volt)*1e3
 let span_high_mv = abs((rates[2] - rates[1])/per_volt)*1e3
 let span_mv = min(span_low_mv, span_high_mv)
 let gain_per_cycle = per_volt
 print span_low_mv span_high_mv span_mv gain_per_cycle
+rusage all
 .endc
 .end

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Figures of the whole-filter benches from the sampled band-pass output.
+"""Figures of the filter benches from their wrdata records in SIGNOFF_DIR.
 
-The deck writes, with wrdata, the differential output, the clock and done
-(and for the tone bench the differential input) to one file in SIGNOFF_DIR.
-The output is sampled once a clock period, just before the clock falls, when
-integrator 1 holds its value.
+The band-pass output is sampled once a clock period, just before the clock
+falls, when integrator 1 holds its value. OTA2's input difference is read just
+before the clock rises, at the end of integrator 2's hold phase.
 """
 import argparse
 import math
@@ -13,7 +12,8 @@ import sys
 
 import numpy as np
 
-HOLD_BEFORE_FALL = 20e-9
+HOLD_BEFORE_EDGE = 20e-9
+INPUT_SETTLE_CYCLES = 2
 
 # free-ring recursion of the biquad from its capacitor units (cin cd c3 ca c2 cb = 8 2 9 42 7 40)
 DAMPING = 2 / 42
@@ -86,7 +86,13 @@ def sample_instants(time, clock, after, count):
     falls = falls[falls > after]
     if len(falls) < count:
         raise MeasureError(f"only {len(falls)} clock periods after {after * 1e6:.2f} us, need {count}")
-    return falls[:count] - HOLD_BEFORE_FALL
+    return falls[:count] - HOLD_BEFORE_EDGE
+
+
+def edge_instants(time, clock, rising):
+    """Instants just before each clock rise (integrator 2 holds) or fall (integrator 1 holds)."""
+    level = 0.5 * (np.max(clock) + np.min(clock))
+    return crossings(time, clock, level, rising) - HOLD_BEFORE_EDGE
 
 
 def sampled(time, value, instants):
@@ -226,27 +232,33 @@ def tone(path, frequency, periods):
             "thd_tr_long_dbc": distortion_dbc(longer)}
 
 
-def offset(path, count):
-    time, signals = load(path, ["out", "clk", "done", "untrim"])
+def offset(path, count, with_output=False):
+    """OTA2's input-referred offset, trimmed and untrimmed, from its input difference at the end of the hold phase."""
+    names = ["input", "clk", "done", "untrim"] + (["out"] if with_output else [])
+    time, signals = load(path, names)
     done = first_crossing(time, signals["done"], 0.5 * np.max(signals["done"]))
     untrim = first_crossing(time, signals["untrim"], 0.5 * np.max(signals["untrim"]))
     clock_period = median_period(time, signals["clk"])
-    if untrim - done < (count + 1) * clock_period:
-        raise MeasureError(f"only {(untrim - done) / clock_period:.1f} clock periods from done to the override")
+    ends = edge_instants(time, signals["clk"], rising=True)
 
-    # trimmed: the last samples before the bench forces the first trial code
-    instants = sample_instants(time, signals["clk"], untrim - (count + 0.5) * clock_period, count)
-    if instants[-1] >= untrim:
-        raise MeasureError("trimmed window runs past the override")
-    offset_mv = 1e3 * settled_level(sampled(time, signals["out"], instants))
+    # trimmed: the last holds before the override, from the settling cycle after done on
+    trimmed = ends[(ends > done + (INPUT_SETTLE_CYCLES - 1) * clock_period) & (ends < untrim)]
+    if len(trimmed) < count:
+        raise MeasureError(f"only {len(trimmed)} settled hold phases from done to the override, need {count}")
+    offset_mv = 1e3 * float(np.mean(sampled(time, signals["input"], trimmed[-count:])))
 
-    # untrimmed: the last samples of the record
-    instants = sample_instants(time, signals["clk"], time[-1] - (count + 0.5) * clock_period, count)
-    if instants[0] <= untrim + clock_period:
-        raise MeasureError("untrimmed window starts within a clock period of the override")
-    untrimmed_mv = 1e3 * settled_level(sampled(time, signals["out"], instants))
+    # untrimmed: the first settled holds after the override
+    untrimmed = ends[ends > untrim + (INPUT_SETTLE_CYCLES - 1) * clock_period]
+    if len(untrimmed) < count:
+        raise MeasureError(f"only {len(untrimmed)} settled hold phases after the override, need {count}")
+    untrimmed_mv = 1e3 * float(np.mean(sampled(time, signals["input"], untrimmed[:count])))
 
     figures = {"offset_mv": offset_mv, "offset_untrimmed_mv": untrimmed_mv}
+    if with_output:
+        falls = edge_instants(time, signals["clk"], rising=False)
+        falls = falls[(falls > done) & (falls < untrim)]
+        figures["output_offset_mv"] = 1e3 * settled_level(sampled(time, signals["out"], falls))
+
     # a calibration that leaves more than the limit has not finished, however early done rose
     if abs(offset_mv) <= TRIMMED_LIMIT_MV:
         figures["cal_us"] = done * 1e6
@@ -262,6 +274,7 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, default=32e3)
     parser.add_argument("--samples", type=int, default=250)
     parser.add_argument("--tone-periods", type=int, default=2)
+    parser.add_argument("--output", action="store_true", help="offset: the record holds the filter output too")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     try:
@@ -270,7 +283,7 @@ def main(argv=None):
         elif args.kind == "tone":
             figures = tone(path, args.frequency, args.tone_periods)
         else:
-            figures = offset(path, args.samples)
+            figures = offset(path, args.samples, args.output)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -184,5 +184,6 @@ let pm_cm1_deg = pm_cm1_deg - 360*(pm_cm1_deg gt 180)
 let pm_cm2_deg = 180 + phasecm2
 let pm_cm2_deg = pm_cm2_deg - 360*(pm_cm2_deg gt 180)
 print pm_cm1_deg pm_cm2_deg
+rusage all
 .endc
 .end

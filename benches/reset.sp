@@ -34,5 +34,6 @@ let vcmo_shift_mv = 1e3*abs(vcm_offset - $clean)
 let ota1_out_mv = 1e3*out_offset
 echo "vcmo_shift_mv = $&vcmo_shift_mv"
 echo "ota1_out_mv = $&ota1_out_mv"
+rusage all
 .endc
 .end

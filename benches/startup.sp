@@ -46,5 +46,6 @@ meas tran ready_off_avdd_v find v(avdd) at=ready_down
 meas tran vcmo_v find v(vcmo) at=249u
 meas tran vcmi_v find v(vcmi) at=249u
 print ready_avdd_v ready_off_avdd_v vcmo_v vcmi_v
+rusage all
 .endc
 .end

@@ -89,5 +89,6 @@ if $outside = 0 & $unresolved = 0
 else
   echo "no offset: a decision at the end of the range went the wrong way, or one was not complementary"
 end
+rusage all
 .endc
 .end

@@ -1,7 +1,9 @@
 pritone whole filter with a tone at the centre frequency
-.param ramp=2u move=1 vdd_after={vdd} untrim=1
+.param ramp=2u move=1 vdd_after={vdd}
 .include $ROOT/benches/filter.inc
 .include $ROOT/benches/cal_logic.inc
+* no code override
+acal_untrim [vss] [cal_untrim_d] cal_adc
 
 * tone for 0.6 vpp differential out; common mode follows avdd/2 as the front end's does
 binp inp_s 0 v=v(avdd)/2 + 0.0375*sin(6.283185307*32000*time)

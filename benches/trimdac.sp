@@ -85,5 +85,6 @@ let carry31_lsb = (offsets[5] - offsets[3])/lsb
 let carry47_lsb = (offsets[7] - offsets[6])/lsb
 let middle_mv = middle*1e3
 print span_low_mv span_high_mv lsb_mv carry15_lsb carry31_lsb carry47_lsb middle_mv
+rusage all
 .endc
 .end

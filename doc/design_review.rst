@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation, against the specification and its limits. A second review of the plan, also by reading alone, added cases R1 to R3. A review of the first landing added RV1 to RV12, each with the run that covers it. The table keeps each finding with the fix taken and the run that covers it. Results are from the schematic, with runs of ``signoff sim`` or ``signoff run`` on ``signoff/pritone.toml`` as named.
+The plan was reviewed before design by reading and hand calculation, against the specification and its limits. A second review of the plan, also by reading alone, added cases R1 to R3. A review of the first landing added RV1 to RV12, and a review of the drawn integ2 landing RW1 to RW11, each with the run that covers it. The table keeps each finding with the fix taken and the run that covers it. Results are from the schematic, with runs of ``signoff sim`` or ``signoff run`` on ``signoff/pritone.toml`` as named.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before design by reading and hand calculation, against the
    * - DR4
      - serious
      - Integrator 1 and C2 disturb the OTA2 inputs during the search, which a trim bench around integ2 alone cannot see.
-     - Integrator 1 in reset, C3 open and C2 parked during the search. The trim bench runs the whole filter.
+     - Integrator 1 in reset, C3 open and C2 parked during the search. The whole-filter trim bench (trim_filter) keeps this as the own row offset_trimmed_whole_filter at every corner, while the mismatch seeds run on integ2 with its bias, clocks and logic (RW9).
      - trim on the whole filter with a planted 5 mV OTA2 offset, at every corner and on 60 seeds: see offset_trimmed and cal_time in the README.
    * - DR5
      - serious
@@ -105,8 +105,8 @@ The plan was reviewed before design by reading and hand calculation, against the
    * - RV4
      - serious
      - Once integ2 is extracted its devices are renumbered, so an alter of the pair's delvto no longer reaches OTA2 and the planted 5 mV would vanish.
-     - The offset is planted as a 0.3 uA current out of o1p and into o1n, which keep their names in the extracted netlist because both are labelled in the layout's top cell. 0.3 uA equals +5 mV of delvto within 0.1% at 27 C and within 3% at -40 and 85 C (trimdac deck with one OTA2, 1.08 V, tt).
-     - trim at tt on the extracted integ2 (signoff sim with and without --at plant=0): code 37 with the plant and code 30 without it, 7 LSB apart against the 5 mV / 0.709 mV = 7.05 expected.
+     - The offset was first planted as a 0.3 uA current at o1p and o1n, which RW8 showed to be 4.46 to 5.59 mV over the corners. It is now a +5 mV delvto on OTA2's pair, whose merged devices keep their schematic path in the simulation netlist (RW8).
+     - trim at tt on the extracted integ2 (signoff sim with and without --at plant=0, 2026-12-25): code 38 with the plant and code 31 without it, 7 LSB apart against 7.1 expected.
    * - RV5
      - serious
      - Plain wire capacitors inside the ota and trimdac cells stop LVS of the drawn integ2, and deleting them from the shared ota cell would take OTA1's loads away.
@@ -147,3 +147,58 @@ The plan was reviewed before design by reading and hand calculation, against the
      - The tone's THD was read over a window in which the filter's own ring had not died out, so its leakage read as distortion.
      - The measure fits DC, harmonics 1 to 5 and the ring of the filter's pole pair (searched around the poles of the capacitor units) by least squares, and prints the THD over a second window two periods longer. Tests on a synthetic record with a known ring and known harmonics.
      - tone at tt (schematic integ2, 160 us): gain 12.075 dB, THD -113.9 dBc over 2 periods and -110.9 dBc over 4; the old window-only method read -59.1 dBc. pytest: 8 tone cases, including one where the old method reads more than 10 dB worse.
+   * - RW1
+     - serious
+     - The trim rows printed the settled level of V1, not OTA2's input-referred offset. On the drawn integ2 that level is about 1.22 times OTA2's offset (C2 top-plate wiring) plus integ2's own switch offset, which the open-loop search cannot see.
+     - trim.offset_mv and trim.offset_untrimmed_mv are V(wgp) - V(wgn), read 20 ns before the clock rises (end of integ2's hold phase) and averaged over three cycles from the second cycle after done, and again after the code override. V1's level is printed as the filter output offset by the whole-filter trim bench (trim_filter.output_offset_mv) and the ring. The sign convention is given in the datasheet.
+     - pytest: a record with a known input offset and a different V1 level, a 7 mV step before each falling edge that a swapped edge would read, an unsettled first hold, missing and garbled input columns. ``signoff sim signoff/pritone.toml trim --corner tt`` (2026-12-25, integ2 extracted, 14.5 um array pitch): 59 of 60 seeds trim to -0.40 to 0.35 mV, mean -0.02, -0.04 and +0.07 mV at -40, 27 and 85 C, where the V1 level had centred near +0.3 mV; seed 12 at -40 C stops (RW6). The .ci/run figures are in the README.
+   * - RW2
+     - serious
+     - One-sided clock couplings into integ2's high-impedance nets (p1eg into c2tp 0.856 fF against 0.046 fF into c2tn, clrp1 into wgn 20.4 fF against 0.07 fF).
+     - Not built yet: integ2 is to be redrawn balanced.
+     - Pending (integ2_redraw).
+   * - RW3
+     - serious
+     - The C2/CB units' Metal5 plates were 0.44 um apart over 14 um against 0.6 um between two wide lines (132 violations), passed by the kit's deck and by scripts/rules.py, both of which test a wide line against all metal. The LU.b check grew ties as octagons.
+     - Unit pitch 14.7 um, with the other device rows at a width of their own so that they do not repack. rules.py spaces wide lines among themselves too and grows ties by a 256-sided polygon inside the 20 um circle.
+     - rules.py finds the 132 on the old layout and none on the new. pytest: a both-wide pair on Metal1 to Metal5 and TopMetal2 for each width class, each failing its rule, and LU.b areas off axis beyond 20 um, one inside the kit's octagon. ``signoff run signoff/integ2.toml``: SIGNOFF PASS, area +0.27%.
+   * - RW4
+     - serious
+     - avdd and vss are single 0.2 um Metal4 trunks of 110 to 260 ohm.
+     - Not built yet: integ2 is to be redrawn with rails and straps.
+     - Pending (integ2_redraw).
+   * - RW5
+     - serious
+     - scripts/simnetlist.py drops every wiring capacitor under 0.5 fF, clock couplings too, and merging fingers moves junction area between nets.
+     - Not built yet, apart from the instance names of OTA2's pair (RW8).
+     - Pending (integ2_redraw).
+   * - RW6
+     - serious
+     - Trim seeds stop with 'timestep too small' in the supply ramp at -40 C (seed 15 in the review's repeat, seed 2 of an eight-seed set with xtrtol = 7 at 0.621121 us).
+     - Cause found on the reproducer (seed 2, -40 C, 1.08 V, xtrtol = 7, 1 us), with the Newton iterates of 508 nodes printed by a probe: one 50 ns step spans a chain of logic gates switching at low supply, the kit's compiled PSP model has no Newton limiting, so each stage overshoots the rails further until the node voltages become NaN, and ngspice starts every shorter retry from that iterate rather than from the last accepted point, so no step converges. Not fixed in the project: the remedies are a local build of the model with limiting (tried, and then the zero-supply operating point fails) or a retry from the accepted point in ngspice. xtrtol = 7 stays out.
+     - Eight seeds at -40 C to 20 us: 2 stops with xtrtol = 7, none without it; tmax of 10 to 45 ns and a restart from the accepted state run the reproducer through. The trim bench of integ2 alone stops too (seed 12 at -40 C, 0.642 us), so integ1 is not needed for it. Pending (rv2_cause, offset_trimmed).
+   * - RW7
+     - minor
+     - trim_span_drawn was referred to V1 (27.7 mV at tt).
+     - integ2_trim refers the span to OTA2's input: the rate of V2 per 10 mV of threshold shift on OTA2's pair (delvto), in place of 10 mV on V1.
+     - ``signoff run signoff/integ2.toml`` (14.7 um pitch): 21.92, 19.53 and 22.11 mV at tt, ss_cold and ff_hot, against at least 16 mV.
+   * - RW8
+     - serious
+     - The 0.3 uA current plant at o1p/o1n is not 5 mV at the input (5.59 mV at ss_cold, 4.46 mV at ff_hot) and shrinks as avdd rises. The DAC LSB follows the core current (+6.7 to +10.2% from 1.08 to 1.32 V).
+     - The plant is a +5 mV delvto on OTA2's pair device on o1p. scripts/simnetlist.py names the merged pair devices xota.xpairp and xota.xpairn, so the same alter reaches the extracted integ2. The bias core that follows the supply is not built yet.
+     - trim at tt with and without the plant (extracted): code 38 against 31, 7 LSB against 7.1 expected from the 21.9 mV span, untrimmed -4.86 against +0.16 mV. Own rows at OTA2's input: slow ramp 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot; supply move 0.58 mV at tt (signoff sim, 2026-12-25); .ci/run figures in the README. Bias core pending (integ2_redraw).
+   * - RW9
+     - minor
+     - The trim record held 5.4 us after done and 5.5 us after the override, and one whole run took 22500 s of ngspice time.
+     - The override comes four cycles after done and the record stops four cycles after it (benches/override.inc, ``stop when``). The locked trim bench holds integ2 with its bias, clock generator and calibration logic, V1 at VCMO through 200 ohm; the whole filter keeps DR4's guard as the own row offset_trimmed_whole_filter (trim_filter bench) at the three corners.
+     - One trim run at tt: 95398 iterations, 20876 accepted timepoints, 205.9 s before (whole filter, old record); 83986, 18445 and 129.5 s after (integ2 bench). The whole filter with the new record trims to the same code within 0.006 mV at every corner. The sum over the whole .ci/run is in the README.
+   * - RW10
+     - serious
+     - Phase lines couple into OTA2's CMFB (cmref 29.5 fF to phi1) and unequally into the C2 plates.
+     - Not built yet.
+     - Pending (integ2_redraw).
+   * - RW11
+     - minor
+     - The clock generator's poly resistors were suspected for the stops.
+     - None. RW6 found the cause in the compiled MOS model and the retry, not in the resistors.
+     - RW6's runs.

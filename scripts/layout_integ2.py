@@ -19,8 +19,12 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 # wiring pitches in nm
 TRACK, TRACK_WIDTH, STUB, VIA = 500, 200, 200, 190
 RUN_GAP, ITEM_GAP, ROW_GAP, TAP_REACH = 2400, 800, 600, 32000
-CAP_PITCH = 14500
+CAP_PITCH = 14700
 INNER = ["o1p", "o1n"]
+
+# the other rows keep a width of their own, because one taken from the capacitor array repacks every row
+# when the array's pitch changes: 0.2 um more pitch moved the drawn trim span at ff_hot from 28.8 to 18.0 mV
+ROW_WIDTH = 173560
 
 
 # netlist
@@ -374,9 +378,8 @@ def main(gds_path, png_path):
         return block, device["kind"], device["nets"][3] if device["kind"] in ("nmos", "pmos") else ""
 
     rest = sorted((device for device in devices if device["name"] not in placed), key=order)
-    width = max(x + tile.right for row in cap_rows for x, tile in row)
-    rest_rows = pack(drawing, [tile for device in rest for tile in segments(drawing, device)], width)
-    pair_rows = pack(drawing, pair_tiles, width)
+    rest_rows = pack(drawing, [tile for device in rest for tile in segments(drawing, device)], ROW_WIDTH)
+    pair_rows = pack(drawing, pair_tiles, ROW_WIDTH)
 
     # the comparator's drain and decision pairs are routed as matched pairs, because 16 fF more wiring on one
     # drain node gave the comparator an offset above 16 mV, which moved the trim search by half an lsb

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import math
 import os
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -39,9 +40,9 @@ WIDE_RULES = [
     ("TM2.bR", "TopMetal2", "TM2_bR", "TM2_bR_w", "TM2_bR_cr", "IND"),
 ]
 
-# the kit grows the ties in steps of this size rather than at once
-TIE_STEP_UM = 0.5
-OCTAGON_LIMIT = 1
+# ties grow by a polygon inside the circle, with vertices on the axes and diagonals; the kit's deck grows
+# them as octagons, which reach 21.7 um off axis
+DISK_VERTICES = 256
 
 
 class CheckError(Exception):
@@ -148,11 +149,12 @@ def latchup_ties(layout, regions, values):
     n_fet = n_active - not_pwell
     ptap = p_active - not_pwell
 
-    reach = ptap.dup()
-    grown = 0.0
-    while grown < values["LU_b"]:
-        reach = reach.sized(to_dbu(layout, TIE_STEP_UM), OCTAGON_LIMIT)
-        grown += TIE_STEP_UM
+    radius = to_dbu(layout, values["LU_b"])
+    disk = db.Polygon([
+        db.Point(int(radius * math.cos(2 * math.pi * k / DISK_VERTICES)),
+                 int(radius * math.sin(2 * math.pi * k / DISK_VERTICES)))
+        for k in range(DISK_VERTICES)])
+    reach = ptap.minkowski_sum(disk)
 
     # flag the parts out of reach, not whole areas that reach no tie at all: the rule
     # bounds every portion of the area, while the kit's deck passes an area that any tie reaches
@@ -165,15 +167,16 @@ def wide_spacing(layout, regions, values, rule):
     candidates = metal if excluded is None else metal - regions[excluded]
     half_width = to_dbu(layout, values[width_key] / 2)
     wide = candidates.sized(-half_width).sized(half_width)
-    return metal.separation_check(
-        wide,
-        to_dbu(layout, values[value_key]),
-        False,
-        db.Region.Euclidian,
-        None,
-        to_dbu(layout, values[run_key] + 0.001),
-        None,
-    )
+    space = to_dbu(layout, values[value_key])
+    run = to_dbu(layout, values[run_key] + 0.001)
+    beside = metal.separation_check(wide, space, False, db.Region.Euclidian, None, run, None)
+
+    # the check against all metal misses two wide lines, whose coincident edges shield each other, so wide
+    # lines are also spaced among themselves; a gap with metal in it or already reported is not counted again
+    between = wide.space_check(space, False, db.Region.Euclidian, None, run, None)
+    taken = metal + beside.polygons()
+    return list(beside.each()) + [
+        pair for pair in between.each() if (db.Region(pair.polygon(0)) & taken).is_empty()]
 
 
 def box_text(layout, box):
@@ -201,10 +204,10 @@ def run(path, top_name):
 
     for rule in WIDE_RULES:
         pairs = wide_spacing(layout, regions, values, rule)
-        for pair in pairs.each():
+        for pair in pairs:
             space = pair.distance() * layout.dbu
             print(f"{rule[0]} {rule[1]} {box_text(layout, pair.bbox())} space {space:.3f} um")
-        counts[rule[0]] = pairs.count()
+        counts[rule[0]] = len(pairs)
 
     for name, count in counts.items():
         print(f"{name} violations = {count}")

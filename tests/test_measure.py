@@ -206,65 +206,130 @@ def test_tone_garbled_file_fails(tmp_path):
         measure.tone(str(path), 32e3, 2)
 
 
-def offset_record(path, trimmed, untrimmed, done=9.5, untrim=60.5, cycles=90):
-    write_record(path, [lambda t: np.where(t > untrim * CLOCK, untrimmed,
-                                           np.where(t > (done + 0.5) * CLOCK, trimmed, 0.02)),
-                        clock_wave,
-                        lambda t: np.where(t > done * CLOCK, 1.2, 0.0),
-                        lambda t: np.where(t > untrim * CLOCK, 1.2, 0.0)], cycles)
+UNSETTLED = 0.02
 
 
-def test_offset_trimmed_and_untrimmed(tmp_path):
+def offset_record(path, trimmed, untrimmed, done=9.0005, untrim=13.25, cycles=18.5, output=None):
+    """OTA2's input difference: the given levels at the end of each hold phase (just before a
+    clock rise), 7 mV more just before each fall, and an unsettled level in the first hold after
+    done and after the override."""
+    def settled(t):
+        level = np.where(t > untrim * CLOCK, untrimmed, np.where(t > done * CLOCK, trimmed, UNSETTLED))
+        first = ((t > done * CLOCK) & (t < (np.floor(done) + 1) * CLOCK)) | \
+                ((t > untrim * CLOCK) & (t < (np.floor(untrim) + 1) * CLOCK))
+        return np.where(first, UNSETTLED, level)
+
+    def difference(t):
+        phase = (t % CLOCK) / CLOCK
+        return settled(t) + np.where(phase < 0.5, 7e-3, 0.0)
+
+    columns = [difference, clock_wave,
+               lambda t: np.where(t > done * CLOCK, 1.2, 0.0),
+               lambda t: np.where(t > untrim * CLOCK, 1.2, 0.0)]
+    if output is not None:
+        columns.append(output)
+    write_record(path, columns, cycles)
+
+
+def test_offset_read_at_the_inputs_not_the_output(tmp_path):
     path = tmp_path / "offset.txt"
-    offset_record(path, -0.4e-3, 4.7e-3)
-    figures = measure.offset(str(path), 12)
+    offset_record(path, -0.4e-3, 4.7e-3, output=lambda t: 0 * t + 0.9e-3)
+    figures = measure.offset(str(path), 3, with_output=True)
     assert figures["offset_mv"] == pytest.approx(-0.4, abs=1e-6)
     assert figures["offset_untrimmed_mv"] == pytest.approx(4.7, abs=1e-6)
-    assert figures["cal_us"] == pytest.approx(9.5 * CLOCK * 1e6, abs=0.02)
+    assert figures["output_offset_mv"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["cal_us"] == pytest.approx(9.0005 * CLOCK * 1e6, abs=0.02)
 
 
 def test_offset_windows_not_swapped(tmp_path):
+    for trimmed, untrimmed in ((0.3e-3, -6.1e-3), (-6.1e-3, 0.3e-3)):
+        path = tmp_path / "offset.txt"
+        offset_record(path, trimmed, untrimmed)
+        figures = measure.offset(str(path), 3)
+        assert figures["offset_mv"] == pytest.approx(1e3 * trimmed, abs=1e-6)
+        assert figures["offset_untrimmed_mv"] == pytest.approx(1e3 * untrimmed, abs=1e-6)
+
+
+def test_offset_read_before_the_rising_edge(tmp_path):
+    # before each fall the record holds 7 mV more, so a reading at the falling edge is off by 7 mV
     path = tmp_path / "offset.txt"
-    offset_record(path, 0.3e-3, -6.1e-3)
-    figures = measure.offset(str(path), 12)
-    assert figures["offset_mv"] == pytest.approx(0.3, abs=1e-6)
-    assert figures["offset_untrimmed_mv"] == pytest.approx(-6.1, abs=1e-6)
+    offset_record(path, 0.25e-3, -2.0e-3)
+    figures = measure.offset(str(path), 3)
+    assert figures["offset_mv"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(-2.0, abs=1e-6)
 
 
-def test_offset_settled_from_a_ring(tmp_path):
+def test_offset_skips_the_first_hold(tmp_path):
+    # with the first hold after done read, the mean would carry the 20 mV unsettled level
     path = tmp_path / "offset.txt"
-    ring = resonator(32e3, 4.0, 200, amplitude=0.05)
+    offset_record(path, 0.1e-3, 0.2e-3)
+    figures = measure.offset(str(path), 3)
+    assert abs(figures["offset_mv"] - 0.1) < 1e-6
+    assert abs(figures["offset_untrimmed_mv"] - 0.2) < 1e-6
 
-    def output(t):
-        n = np.floor(t / CLOCK).astype(int)
-        trimmed = np.where(n >= 10, 0.5e-3 + ring[np.clip(n - 10, 0, 199)] * 0, 0.02)
-        return np.where(n >= 60, -3e-3 + 0.01 * ring[np.clip(n - 60, 0, 199)], trimmed)
-    write_record(path, [output, clock_wave, lambda t: np.where(t > 9.5 * CLOCK, 1.2, 0.0),
-                        lambda t: np.where(t > 60.2 * CLOCK, 1.2, 0.0)], 80)
-    figures = measure.offset(str(path), 12)
-    assert figures["offset_untrimmed_mv"] == pytest.approx(-3.0, abs=0.05)
+
+def test_offset_output_level_from_a_ring(tmp_path):
+    path = tmp_path / "offset.txt"
+    n = np.arange(24)
+    radius = math.sqrt(-measure.NOMINAL_A2)
+    angle = math.acos(measure.NOMINAL_A1 / (2 * radius))
+    ring = 1.5e-3 + 4e-3 * radius ** n * np.cos(angle * n + 0.4)
+    offset_record(path, 0.1e-3, 3e-3, output=held(ring, 9 * CLOCK))
+    figures = measure.offset(str(path), 3, with_output=True)
+    assert figures["output_offset_mv"] == pytest.approx(1.5, abs=1e-6)
 
 
 def test_offset_over_limit_withholds_cal_time(tmp_path):
     path = tmp_path / "offset.txt"
     offset_record(path, 1.6e-3, 1.6e-3)
-    figures = measure.offset(str(path), 12)
+    figures = measure.offset(str(path), 3)
     assert figures["offset_mv"] == pytest.approx(1.6, abs=1e-6)
     assert "cal_us" not in figures
 
 
 def test_offset_override_too_early_fails(tmp_path):
     path = tmp_path / "offset.txt"
-    offset_record(path, 0.1e-3, 3e-3, untrim=16.5)
+    offset_record(path, 0.1e-3, 3e-3, untrim=12.25)
     with pytest.raises(measure.MeasureError):
-        measure.offset(str(path), 12)
+        measure.offset(str(path), 3)
+
+
+def test_offset_record_too_short_fails(tmp_path):
+    path = tmp_path / "offset.txt"
+    offset_record(path, 0.1e-3, 3e-3, cycles=16.5)
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(path), 3)
 
 
 def test_offset_no_override_fails(tmp_path):
     path = tmp_path / "offset.txt"
     offset_record(path, 0.1e-3, 3e-3, untrim=1000)
     with pytest.raises(measure.MeasureError):
-        measure.offset(str(path), 12)
+        measure.offset(str(path), 3)
+
+
+def test_offset_input_column_missing_fails(tmp_path):
+    path = tmp_path / "offset.txt"
+    write_record(path, [clock_wave, lambda t: np.where(t > 9 * CLOCK, 1.2, 0.0),
+                        lambda t: np.where(t > 13.25 * CLOCK, 1.2, 0.0)], 18.5)
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(path), 3)
+    offset_record(path, 0.1e-3, 3e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(path), 3, with_output=True)
+
+
+def test_offset_input_column_garbled_fails(tmp_path):
+    for index, text in ((200, "1.2.3e-3"), (401, "nan")):
+        path = tmp_path / "offset.txt"
+        offset_record(path, 0.1e-3, 3e-3)
+        lines = path.read_text().splitlines()
+        fields = lines[index].split()
+        fields[1] = text
+        lines[index] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+        with pytest.raises(measure.MeasureError):
+            measure.offset(str(path), 3)
 
 
 def test_missing_file_fails(tmp_path):
@@ -288,7 +353,7 @@ def test_wrong_columns_fail(tmp_path):
 
 def test_no_done_fails(tmp_path):
     path = tmp_path / "nodone.txt"
-    write_record(path, [lambda t: 0 * t, clock_wave, lambda t: 0 * t + 0.0], 40)
+    write_record(path, [lambda t: 0 * t, clock_wave, lambda t: 0 * t + 0.0, lambda t: 0 * t], 40)
     with pytest.raises(measure.MeasureError):
         measure.offset(str(path), 8)
 

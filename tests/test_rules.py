@@ -17,6 +17,8 @@ NWELL = (31, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 IND = (27, 0)
 
@@ -82,6 +84,20 @@ def test_clean_layout_passes_both_rules(tmp_path, capsys):
     assert len(counts) == 12 and not failing(counts)
 
 
+def test_wide_pairs_at_their_limits_pass(tmp_path, capsys):
+    boxes = (pair(METAL1, 0.31, 0.22, 2, narrow_width=0.31)
+             + pair(METAL4, 0.4, 0.24, 2, narrow_width=0.4, y=10)
+             + pair(METAL5, 14.06, 0.64, 14, narrow_width=14.06, y=20)
+             + pair(TOPMETAL2, 6, 5, 60, narrow_width=6, y=40))
+    status, counts, output = check(tmp_path, capsys, boxes)
+    assert status == 0, output.out
+
+
+def test_n_active_on_the_diagonal_within_20_um_passes(tmp_path, capsys):
+    status, counts, output = check(tmp_path, capsys, tie(0, 0, 1, 1) + [(ACTIV, (14, 14, 15, 15))])
+    assert status == 0, output.out
+
+
 def test_n_active_25_um_from_only_tie_fails(tmp_path, capsys):
     status, counts, output = check(tmp_path, capsys, tie(0, 0, 1, 1) + [(ACTIV, (26, 0, 28, 1))])
     assert status == 1
@@ -101,18 +117,63 @@ def test_p_active_in_nwell_is_no_tie(tmp_path, capsys):
     assert failing(counts) == {"LU.b": 1}
 
 
-@pytest.mark.parametrize("layer, wide_width, space, run, rule", [
+# the first area, 20.7 to 21.4 um from the tie, lies inside the octagons of the kit's deck; the one
+# on the diagonal lies outside them too
+@pytest.mark.parametrize("area, corner", [
+    ((20.3, 8.5, 20.8, 9), "x 20.300..20.800 y 8.500..9.000 um"),
+    ((20, 20, 21, 21), "x 20.000..21.000 y 20.000..21.000 um"),
+], ids=["inside_octagon", "diagonal"])
+def test_n_active_off_axis_beyond_20_um_fails(tmp_path, capsys, area, corner):
+    status, counts, output = check(tmp_path, capsys, tie(0, 0, 1, 1) + [(ACTIV, area)])
+    assert status == 1
+    assert failing(counts) == {"LU.b": 1}
+    assert f"LU.b Activ {corner}" in output.out
+
+
+WIDE_CASES = [
     (METAL1, 0.31, 0.21, 1.1, "M1.e"),
-    (METAL3, 0.4, 0.23, 2, "M3.e"),
+    (METAL1, 11, 0.5, 12, "M1.f"),
+    (METAL2, 0.4, 0.23, 2, "M2.e"),
     (METAL2, 11, 0.5, 12, "M2.f"),
+    (METAL3, 0.4, 0.23, 2, "M3.e"),
+    (METAL3, 11, 0.5, 12, "M3.f"),
+    (METAL4, 0.4, 0.23, 2, "M4.e"),
+    (METAL4, 11, 0.5, 12, "M4.f"),
+    (METAL5, 0.4, 0.23, 2, "M5.e"),
+    (METAL5, 14.06, 0.44, 14, "M5.f"),
     (TOPMETAL2, 6, 4, 60, "TM2.bR"),
-])
+]
+
+
+@pytest.mark.parametrize("layer, wide_width, space, run, rule", WIDE_CASES, ids=[case[-1] for case in WIDE_CASES])
 def test_wide_line_spacing_fails(tmp_path, capsys, layer, wide_width, space, run, rule):
     narrow = 2 if layer == TOPMETAL2 else 0.2
     status, counts, output = check(tmp_path, capsys, pair(layer, wide_width, space, run, narrow))
     assert status == 1
     assert failing(counts) == {rule: 1}
     assert f"space {space:.3f} um" in output.out
+
+
+# both lines wide, as the capacitor array's plates are, which the kit's deck passes
+@pytest.mark.parametrize("layer, wide_width, space, run, rule", WIDE_CASES, ids=[case[-1] for case in WIDE_CASES])
+def test_two_wide_lines_spacing_fails(tmp_path, capsys, layer, wide_width, space, run, rule):
+    status, counts, output = check(tmp_path, capsys, pair(layer, wide_width, space, run, wide_width))
+    assert status == 1
+    assert failing(counts) == {rule: 1}
+    assert f"space {space:.3f} um" in output.out
+
+
+def test_line_between_two_wide_lines_fails_on_each_side_only(tmp_path, capsys):
+    boxes = pair(METAL2, 11, 0.56, 12, narrow_width=11) + [(METAL2, (11.18, 0, 11.38, 12))]
+    status, counts, output = check(tmp_path, capsys, boxes)
+    assert failing(counts) == {"M2.e": 2, "M2.f": 2}
+    assert "space 0.560 um" not in output.out
+
+
+def test_wide_line_running_on_narrow_fails_once(tmp_path, capsys):
+    boxes = [(METAL2, (0, 0, 11, 12)), (METAL2, (10.8, 12, 11, 25)), (METAL2, (11.5, 0, 22.5, 25))]
+    status, counts, output = check(tmp_path, capsys, boxes)
+    assert failing(counts) == {"M2.f": 1}
 
 
 def test_inductor_topmetal2_is_not_wide(tmp_path, capsys):

@@ -28,16 +28,17 @@ integ2 is drawn and extracted; every bench that holds it simulates its extracted
 | gain at 32 kHz, 0.6 Vpp output (dB) | 11 to 13, tt | 11.91 | integ2 extracted | 0.91 dB, met |
 | THD of that tone with the filter's ring fitted out, 2 and 4 periods (dBc) | -55 (judged on the model) | -98.7, -98.6 | integ2 extracted | printed |
 | supply current while filtering (uA) | at most 280, tt | 218 | integ2 extracted | 62 uA, met |
-| OTA2 offset after trim, 60 seeds at 1.08 V and -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | -0.21 to 0.70, -0.12 to 0.88, -0.08 to 1.17; seed 15 at -40 C stops in ngspice | integ2 extracted | missed (seed 14 at 85 C), pending |
-| OTA2 offset before trim, same runs, code 32 (mV) | printed | -7.08 to -4.81 | integ2 extracted | printed |
+| OTA2 input-referred offset after trim, 60 seeds at 1.08 V and -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | CI_TRIMMED | integ2 extracted | CI_TRIMMED_STATUS |
+| OTA2 input-referred offset before trim, same runs, code 32 (mV) | printed | CI_UNTRIMMED | integ2 extracted | printed |
 | calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 / 16.6 / 15.6 | integ2 extracted | 8.4 us, met |
-| offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | 2.20 / -0.05 / 3.42 | integ2 extracted | missed, pending |
-| offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row, RV3) | 2.55 / 2.34 / 2.30 | integ2 extracted | missed, pending |
-| filter output offset after trim (mV) | printed | 0.16 / 0.72 / 1.24 | integ2 extracted | printed |
+| OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | CI_RAMP | integ2 extracted | CI_RAMP_STATUS |
+| OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row, RV3) | CI_MOVE | integ2 extracted | CI_MOVE_STATUS |
+| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row, DR4) | CI_WHOLE | integ2 extracted | CI_WHOLE_STATUS |
+| filter output offset, ring and whole-filter trim (mV) | printed | CI_OUTPUT | integ2 extracted | printed |
 | trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.5 / 19.9 / 22.9 | schematic | 3.9 mV, met |
 | trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 18.2 to 26.3 | schematic | 2.2 mV, met |
 | trim step across code 15, 31, 47, 20 seeds at tt (LSB) | 0.5 to 1.5 (own rows) | 0.83 to 1.07, 0.61 to 1.17, 0.83 to 1.07 | schematic | met |
-| trim span of the drawn integ2 alone, referred to V1 (mV) | at least 16 | 27.7 / 24.2 / 28.8 | integ2 extracted | 8.2 mV, met |
+| trim span of the drawn integ2 alone, referred to OTA2's input (mV) | at least 16 | CI_SPAN | integ2 extracted | CI_SPAN_STATUS |
 | comparator offset, sigma of 20 seeds at tt (mV) | printed | 2.21 | schematic | printed |
 | OTA1, OTA2 unity-gain bandwidth (MHz) | at least 5 | 8.4 / 12.8 / 6.8; 12.3 / 22.4 / 8.9 | schematic | 1.8 MHz, met |
 | OTA1, OTA2 differential phase margin (deg) | at least 60 | 81 / 91 / 70; 95 / 99 / 84 | schematic | 10 deg, met |
@@ -48,6 +49,8 @@ integ2 is drawn and extracted; every bench that holds it simulates its extracted
 | logic bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | logic | met |
 | integ2 DRC, LVS | 0 errors, match | 0, 356 devices and 30 ports match | layout | met |
 | LU.b and wide-line spacing (scripts/rules.py) | 0 | 0 | layout | met |
+
+The kit's KLayout deck passes two wide lines that are closer than the wide-line rules allow, because it tests a wide line against all metal, where the coincident edges of a wide pair hide each other. scripts/rules.py also tests wide lines among themselves and covers this case, which the C2/CB array's Metal5 plates broke 132 times at their first pitch of 14.5 um.
 
 The whole `.ci/run` took 59 minutes of wall time (3525 s), against the 50-minute aim of this step (pending). The three ring runs took 2535, 2474 and 2430 s of CPU, the tone 1561 s and the 69 trim runs 16797 s. The two `.ci/run`s of 2026-12-24, before the behavioural logic drivers and the comparator routing, took 66 minutes (3968 s) and 69 minutes (4166 s, commit 69aa27a).
 
@@ -65,7 +68,7 @@ Set up and run the filter's main bench (the tone at the centre frequency, typica
 
     make all && signoff sim signoff/pritone.toml tone --corner tt
 
-Run the tests, which run `signoff run` whole on every configuration in signoff/ (side by side) and print signoff/pending:
+Run the tests, which run `signoff run` whole on every configuration in signoff/ (side by side), print signoff/pending, and sum the ngspice time, iterations and accepted timepoints of every run from its rusage lines (scripts/runcost.py):
 
     make check
 

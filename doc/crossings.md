@@ -43,7 +43,7 @@ Every binding row that gave a value is met. Closest to its limit is the OTA1 uni
 
 ## Misses and stops
 
-integ2_trim runs four transients, each from its own operating point: code 0, code 32, code 63, and code 32 with 10 mV on V1. A stop in any of them leaves the span without a value, and signoff voids the run.
+integ2_trim runs four transients, each from its own operating point: code 0, code 32, code 63, and code 32 with 10 mV of threshold shift on OTA2's pair (10 mV on V1 in the runs recorded here, before the span was referred to OTA2's input). A stop in any of them leaves the span without a value, and signoff voids the run.
 
 - integ2_trim at ss_cold_typ: no figure. At code 0 and at code 63 ngspice found no operating point: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, every node not held by a source read nan, and the transient stopped at its initial timepoint with 'timestep too small' at node xbias.nbias. Both code 32 transients ran.
 - integ2_trim at ss_passive_bcs: no figure. Codes 0, 32 and 63 ran. The fourth transient found its operating point only by source stepping and stopped at 6.35 us with 'timestep too small' at node xbias.nbias.

@@ -6,9 +6,15 @@ Pritone is a fully differential switched-capacitor band-pass biquad for the reso
 
 While en is low the calibration logic is held in reset, the filter inputs are ignored and both integrators are held at their idle voltages. When en is high and the bias block asserts ready, the logic searches the 6-bit trim code of OTA2 in 16 clock cycles and then releases both integrators in the same phi1 and raises done. The code is held until en falls.
 
-en may rise together with the supplies when both reach 1.08 V within 2 us: the trim bench does so at every corner. On any slower ramp, en must rise only after both supplies are above 1.08 V. With en rising at the start of a 50 us ramp the trim is 2.20 mV off at tt and 3.42 mV at ff_hot (trim bench with a planted 5 mV, row offset_trimmed_slow_ramp, .ci/run of 2026-12-25, integ2 extracted), and on a 100 us ramp at ss_cold the search ends while avdd is still near 0.82 V and leaves 4.9 mV (same bench, run once at ss_cold, schematic). The search then starts before OTA2 works, because ready's replica of the OTA2 pair does not hold it back far enough.
+en may rise together with the supplies when both reach 1.08 V within 50 us. With en rising at the start of a 50 us ramp OTA2's trimmed offset is 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot (trim bench with a planted 5 mV, row offset_trimmed_slow_ramp, `signoff sim signoff/pritone.toml trim --samples 0` of 2026-12-25, integ2 extracted), so the tt figure is close to the limit. On a 100 us ramp at ss_cold the search ended while avdd was still near 0.82 V and left 4.9 mV (run once at ss_cold on 2026-12-24, schematic, read at V1), because ready's replica of the OTA2 pair does not hold the search back far enough. On slower ramps en must rise only after both supplies are above 1.08 V.
 
-The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. The offset still moves with avdd after calibration: calibrated at 1.08 V with a planted 5 mV and then run at 1.32 V, the offset is 2.55, 2.34 and 2.30 mV at tt, ss_cold and ff_hot, outside 1 mV (row offset_trimmed_supply_move, .ci/run of 2026-12-25, integ2 extracted). Calibrate at the supply at which the filter runs, and calibrate again (en low, then high) after the supply has moved; the runs above show that a 240 mV move is too much, and smaller moves were not run.
+The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. Calibrated at 1.08 V with a planted 5 mV and then run at 1.32 V, OTA2's offset is 0.58, 0.20 and 0.49 mV at tt, ss_cold and ff_hot, read 9 to 11 cycles after the move (row offset_trimmed_supply_move, same runs). The bias core current still rises 6 to 8% over that move, and the LSB with it, so a code found near either end of the span moves by more.
+
+## Offset and trim
+
+OTA2's input-referred offset is given as V(wgp) - V(wgn), the differential input of OTA2 that its closed loop holds at the end of integ2's hold phase (phase 2, just before clk rises). The trim benches read it 20 ns before each rising edge of clk and average three cycles, from the second cycle after done, with the code found and again with the DAC forced to code 32 (half unit low), which gives the offset before trim. A planted offset is a threshold shift of OTA2's input pair (delvto of its device on o1p). A threshold shift of +5 mV on that device reads as -5.03 mV before trim at tt (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, with and without the plant, integ2 extracted) and moves the code found from 31 to 38, against 7.1 LSB expected from the span of 21.9 mV.
+
+The filter's output offset is the differential level that V1 settles to, and is a different figure. It carries integ2's own switch offset, which the open-loop search cannot see, and the C2 top-plate wiring, which scales OTA2's offset by about 1.2 at V1 on the drawn integ2. It is printed by the ring bench (output_offset_mv) and by the whole-filter trim bench (trim_filter).
 
 ## Output timing
 

@@ -64,6 +64,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - A routing with every p/n pair of integ2 on adjacent Metal3 tracks and Metal4 trunks of the same span between vss shields was drawn on 2026-12-24 in the working tree, checked there and then reverted: 0 DRC errors, LVS match, scripts/rules.py clean, `signoff run signoff/integ2.toml` SIGNOFF PASS. Each pair's extracted wiring then matched within 2.5%, and cmpclk coupled 0.05 fF into each of o1p and o1n, against 11.7 and 0 fF. With it the tt trim (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, extracted) found code 38, as the schematic does, against 37, but left +0.49 mV against -0.42 mV. The supply-move case left 2.15 mV against 1.72 mV and the 50 us ramp 2.43 against 2.19 mV. The routing cost 13% of area and 32% more wiring capacitance: the C2 top plates carry 0.51 pF each, the drawn span rose to 30.96 mV at tt, and o1p to o1n coupling rose from 80 to 169 fF, a differential load on OTA2's first stage that no bench of the extracted integ2 checks yet. It is not taken: it was not run over the 60 trim seeds, and it does not mend the supply-move or slow-ramp misses.
 - The search's bias came from the comparator. Its drain nodes carried 91.5 and 107.0 fF of extracted wiring, and in the strongarm_offset deck (tt, schematic comparator) that imbalance put the offset outside the deck's 16 mV range, while 1.3 fF between the decision nodes alone gave -1.37 mV. Divided by OTA2's open-loop gain at the strobe (30 to 48) this is several tenths of a millivolt at the input, about half an LSB. Checked on copies of the tt trim run (extracted integ2, planted 5 mV, 2026-12-25): with the comparator's internal wiring capacitors removed the search found code 38 and left +0.40 mV against code 37 and -0.34 mV. Removing every clock coupling into the p/n pairs (15 capacitors, 143 fF) left code 37, and so did shielding cmpclk from o1p (11.7 fF), so neither was the cause. scripts/layout_integ2.py now routes the comparator's drain and decision pairs as matched pairs between vss shields: drains 118.3 and 118.5 fF, decisions 92.0 and 91.4 fF, area +0.5% (120187 um2). `signoff run signoff/integ2.toml` passed with it (DRC, LVS, spans 27.68, 24.15 and 28.79 mV). Over the 60 trim seeds (.ci/run of 2026-12-25) the trimmed offsets moved from -0.84 to 0.41 mV to -0.21 to 1.17 mV, so they now centre near +0.3 mV: a second bias of the other sign, which the comparator's had hidden. Its cause is not found.
 
+- The first pitch of the C2 and CB units, 14.5 um, left their Metal5 plates 0.44 um apart over 14 um, against 0.6 um beside two lines wider than 10 um (132 violations). Both the kit's deck and scripts/rules.py passed it, because they tested a wide line against all metal, where the coincident edges of two wide lines hide the pair. rules.py now also spaces wide lines among themselves and reports the 132. At a pitch of 14.7 um they clear. Taking the other device rows' width from the array then repacked every row, which moved o1p's wiring by +29 fF and o1n's by +13 fF and the drawn span at ff_hot from 28.8 to 18.0 mV (`signoff run signoff/integ2.toml`, V1-referred deck of 2026-12-24). The other rows now keep a width of their own, so only the array and its trunks move: spans 27.66, 24.14 and 28.77 mV with that deck, area +0.27%.
+
 ## Simulator stops
 
 - xtrtol = 7 takes back the sevenfold truncation-error tightening that the XSPICE bridges impose and halves the timepoints of a trim run with the same code and offsets, but with it the ring and the tone at tt both stopped at 15.633 us ('timestep too small', no node recorded), 8 ns after a clock rise while the clock generator's phase-2 RC node crossed its inverter's threshold, and a trim run with avdd moved after done stopped at 23.93 us, 7 ns after a clock fall. It is not used.
@@ -84,6 +86,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - xtrtol = 3 in the whole-filter options, one bench at tt each (2026-12-25, old comparator routing, kit output buffers): ring f0 32.0703 kHz and Q 3.9658 against 32.0698 and 3.9654 without it, 771472 against 972663 iterations (2263 s); trim seeds at -40 C trim to the same codes (seed 1: code 37, -0.1519 against -0.1516 mV). The tone stopped at 13.70 us, as trim seed 11 at 27 C had without it. With the comparator routing and the behavioural output drivers below, the tone at tt ran through: 11.911 dB against 11.914 dB, THD -103.6 and -103.1 dBc against -99.7 and -100.1 dBc, 218.24 uA, 1247 s of CPU against 1718 s. The trim runs at tt stopped 3 times in 63 (seeds 2 and 4 at -40 C at 0.62 to 0.64 us, seed 7 at 85 C at 4.913 us), against 2 in the .ci/run without it. The ring at ss_cold stopped at 24.92 us, so f0_centre would have had no value there, while the ring at ff_hot ran through (32.0733 kHz) and the trims at ss_cold and ff_hot without mismatch ran. xtrtol = 3 is not taken: with it a binding row loses its value, and without it no ring or tone has stopped in three .ci/runs.
 - The eleven kit buffers that drove the logic's outputs into the filter took about a tenth of the device evaluations. They are now behavioural: the bridge level times v(dvdd) through 4 kohm, the order of a buf_1's output resistance, so the outputs still follow the supply ramp. Load time per Newton iteration fell from 2.54 to 2.32 ms (trim seed 1 at -40 C, tt).
 - The cause is still not found. The evidence points to a Newton iteration that a device's convergence test keeps failing, in the analog netlist, at the clock generator's edges and in the low-supply part of the ramp at -40 C. Each remedy tried moves the step sequence rather than the cause.
+- Cause found on 2026-12-25 on a reproducer (trim seed 2 at tt, -40 C, 1.08 V, xtrtol = 7 added, `tran 50n 1u 0 50n`, which stops at 0.621121 us after 1414 iterations at its last point, in about 4.5 s). A compiled Verilog-A probe printed 508 node voltages at every Newton iteration of the failing step (0.621121 to 0.671121 us, avdd 0.335 V). Outside the clock generator the nodes settle by iteration 5. Inside it the NOR and inverter nodes wander past the rails (nor1 at -0.953 V with avdd at 0.362 V), and the error grows stage by stage through phase 2 (phi2b +28.9 V, integ2's switch drivers 47 V, 1.9e7 V at iteration 30) until 485 nodes are NaN at iteration 31. A stop at full supply (seed 5 at 19.052 us, a 5.2 ns step starting 8 ns after a clock fall, slow1 at the inverter's threshold) runs the same way through phase 1. So one large step that spans a chain of switching gates diverges, because the kit's compiled PSP model has no Newton limiting, and ngspice then starts every shorter retry from the diverged iterate rather than from the last accepted point. The built-in MOS models predict their own starting point on a retry, the compiled ones do not. That is why no step converges, why more iterations do not help, why "cause unrecorded" names no node, and why every remedy only moved the stop.
+  - Bisection of the reproducer: all nodes saved, the XSPICE devices replaced by sources, and the comparator's level buffer removed each stop at the same instant. The clock generator, the bias or integ1 replayed from recorded waveforms each ran through, but with another step sequence. integ2 replayed stopped at 0.748571 us. tmax of 45, 40, 30, 25, 20 or 10 ns ran through, and so did a restart from the exact accepted state (.ic on every node, 252 iterations for 0.3 us).
+  - Eight seeds at -40 C, 1.08 V, tt, each to 20 us: 2 stops with xtrtol = 7 (seed 2 at 0.621121 us, seed 5 at 17.0989 us, about 10k timepoints and 40k iterations a run), none without it (about 20k and 65k). With the clock generator held until ready, 1 stop (seed 1 at 0.748338 us, in the ramp while the DAC, comparator latch and bias logic also switch). With chgtol = 1e-16, seeds 1 and 2 stopped.
+  - A local build of the kit's PSP model with limiting (gate and junctions, or junctions alone) lost the zero-supply transient operating point, so it was dropped. No circuit change removes the stops, and the fix belongs to the model or to the simulator's retry. xtrtol = 7 stays out.
+  - The trim bench of integ2 with its bias, clocks and logic stops too (seed 12 at -40 C, 0.642 us, 2026-12-25), so integ1 is not needed for it.
 
 ## Trimmed offset
 
@@ -93,7 +100,9 @@ offset_trimmed (60 seeds at 1.08 V and -40, 27 and 85 C, planted 5 mV, integ2 ex
 2. Every p/n pair of integ2 routed as a matched pair (2026-12-24, not taken): code 38 at tt instead of 37, +0.49 mV, 13% more area (see Drawn integ2).
 3. The comparator's pairs alone routed as matched pairs, and the behavioural logic drivers (.ci/run of 2026-12-25, commit 56ad33b): 58 seeds within -0.21 to 0.88 mV, seed 14 at 85 C at 1.172 mV, seed 15 at -40 C stopped at 0.644 us.
 
-Two causes remain open: the stops (Simulator stops) and the +0.3 mV centre of the residues, about a third of the extracted LSB of 0.87 mV (V1-referred).
+4. The offset read where the specification names it, at OTA2's inputs (V(wgp) - V(wgn) at the end of the hold phase), with the plant as a threshold shift of the pair and the seeds run on integ2 with its bias, clocks and logic (`signoff sim signoff/pritone.toml trim --corner tt`, 2026-12-25, integ2 extracted at the 14.5 um array pitch): 59 of 60 seeds within -0.40 to 0.35 mV, seed 12 at -40 C stopped at 0.642 us. The .ci/run figures are in the README.
+
+The +0.3 mV centre of attempt 3 was in V1's level, not at OTA2's input: read at the input the seeds centre within 0.07 mV of zero at each temperature. V1's level also carries integ2's own switch offset and the one-sided clock couplings into C2's top plates, which the search cannot see and which belong to the redraw of integ2. The stops remain (Simulator stops).
 
 The same 60 seeds on the schematic integ2 (`signoff sim signoff/pritone.toml trim --corner tt --schematic`, 2026-12-25, after the .ci/run) trim to -0.27 to 0.35, -0.44 to 0.46 and -0.28 to 0.37 mV at -40, 27 and 85 C, centred within 0.08 mV of zero, and seed 1 at -40 C stops at 0.654 us. So the +0.3 mV centre comes from the drawn integ2's wiring outside the comparator, and the trim itself meets the row on the schematic wherever ngspice runs through.
 
