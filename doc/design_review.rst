@@ -151,7 +151,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - The trim rows printed the settled level of V1, not OTA2's input-referred offset. On the drawn integ2 that level is about 1.22 times OTA2's offset (C2 top-plate wiring) plus integ2's own switch offset, which the open-loop search cannot see.
      - trim.offset_mv and trim.offset_untrimmed_mv are V(wgp) - V(wgn), read 20 ns before the clock rises (end of integ2's hold phase) and averaged over three cycles from the second cycle after done, and again after the code override. V1's level is printed as the filter output offset by the whole-filter trim bench (trim_filter.output_offset_mv) and the ring. The sign convention is given in the datasheet.
-     - pytest: a record with a known input offset and a different V1 level, a 7 mV step before each falling edge that a swapped edge would read, an unsettled first hold, missing and garbled input columns. ``signoff sim signoff/pritone.toml trim --corner tt`` (2026-12-25, integ2 extracted, 14.5 um array pitch): 59 of 60 seeds trim to -0.40 to 0.35 mV, mean -0.02, -0.04 and +0.07 mV at -40, 27 and 85 C, where the V1 level had centred near +0.3 mV; seed 12 at -40 C stops (RW6). The .ci/run figures are in the README.
+     - pytest: a record with a known input offset and a different V1 level, a 7 mV step before each falling edge that a swapped edge would read, an unsettled first hold, missing and garbled input columns. ``signoff sim signoff/pritone.toml trim --corner tt`` (2026-12-25, integ2 extracted, 14.5 um array pitch): 59 of 60 seeds trim to -0.40 to 0.35 mV, mean -0.02, -0.04 and +0.07 mV at -40, 27 and 85 C, where the V1 level had centred near +0.3 mV; seed 12 at -40 C stops (RW6). .ci/run of commit 7e4a2f9 (14.7 um pitch): 57 seeds within -0.37 to 0.35 mV, three stop (seed 12 at -40 C, seeds 14 at 27 C and 7 at 85 C at 5.889 us).
    * - RW2
      - serious
      - One-sided clock couplings into integ2's high-impedance nets (p1eg into c2tp 0.856 fF against 0.046 fF into c2tn, clrp1 into wgn 20.4 fF against 0.07 fF).
@@ -186,12 +186,12 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - The 0.3 uA current plant at o1p/o1n is not 5 mV at the input (5.59 mV at ss_cold, 4.46 mV at ff_hot) and shrinks as avdd rises. The DAC LSB follows the core current (+6.7 to +10.2% from 1.08 to 1.32 V).
      - The plant is a +5 mV delvto on OTA2's pair device on o1p. scripts/simnetlist.py names the merged pair devices xota.xpairp and xota.xpairn, so the same alter reaches the extracted integ2. The bias core that follows the supply is not built yet.
-     - trim at tt with and without the plant (extracted): code 38 against 31, 7 LSB against 7.1 expected from the 21.9 mV span, untrimmed -4.86 against +0.16 mV. Own rows at OTA2's input: slow ramp 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot; supply move 0.58 mV at tt (signoff sim, 2026-12-25); .ci/run figures in the README. Bias core pending (integ2_redraw).
+     - trim at tt with and without the plant (extracted): code 38 against 31, 7 LSB against 7.1 expected from the 21.9 mV span, untrimmed -4.86 against +0.16 mV. Own rows at OTA2's input: slow ramp 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot, supply move 0.58, 0.20 and 0.49 mV (.ci/run of commit 7e4a2f9). Bias core pending (integ2_redraw).
    * - RW9
      - minor
      - The trim record held 5.4 us after done and 5.5 us after the override, and one whole run took 22500 s of ngspice time.
      - The override comes four cycles after done and the record stops four cycles after it (benches/override.inc, ``stop when``). The locked trim bench holds integ2 with its bias, clock generator and calibration logic, V1 at VCMO through 200 ohm; the whole filter keeps DR4's guard as the own row offset_trimmed_whole_filter (trim_filter bench) at the three corners.
-     - One trim run at tt: 95398 iterations, 20876 accepted timepoints, 205.9 s before (whole filter, old record); 83986, 18445 and 129.5 s after (integ2 bench). The whole filter with the new record trims to the same code within 0.006 mV at every corner. The sum over the whole .ci/run is in the README.
+     - One trim run at tt: 95398 iterations, 20876 accepted timepoints, 205.9 s before (whole filter, old record); 83986, 18445 and 129.5 s after (integ2 bench). The whole filter with the new record trims to the same code, and to within 0.006 mV of the integ2 bench, at every corner. .ci/run of commit 7e4a2f9: 37 minutes on 8 cores, 18635 s of ngspice time (8191 s in the 69 trim runs against about 14400 s before), about 155 minutes on 2 cores, over the 12000 s aim (pending, run_cost).
    * - RW10
      - serious
      - Phase lines couple into OTA2's CMFB (cmref 29.5 fF to phi1) and unequally into the C2 plates.

@@ -19,48 +19,48 @@ The design is described in doc/datasheet.md. doc/design_review.rst keeps the rev
 
 ## Results
 
-integ2 is drawn and extracted; every bench that holds it simulates its extracted netlist (build/extracted/integ2_sim.spice, capacitance only, parallel fingers merged), as the run folders' cells.spice show, though signoff's values.csv of signoff/pritone.toml labels these figures "schematic". The rest is schematic (kit transistors, MIM capacitors and poly resistors, estimated wire loads). None is from the model, which is not built yet. All figures come from one `.ci/run` of commit 56ad33b on a clean clone with an empty HOME on 2026-12-25 (8 cores): signoff/integ2.toml ended SIGNOFF PASS and signoff/pritone.toml SIGNOFF OPEN, with every failure on the pending list. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C).
+integ2 is drawn and extracted; every bench that holds it simulates its extracted netlist (build/extracted/integ2_sim.spice, capacitance only, parallel fingers merged), as the run folders' cells.spice show, though signoff's values.csv of signoff/pritone.toml labels these figures "schematic". The rest is schematic (kit transistors, MIM capacitors and poly resistors, estimated wire loads). None is from the model, which is not built yet. All figures come from one `.ci/run` of commit 7e4a2f9 on a clean clone with an empty HOME on 2026-12-25 (8 cores): signoff/integ2.toml ended SIGNOFF PASS and signoff/pritone.toml SIGNOFF OPEN, with every failure on the pending list. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C). OTA2's offset is the differential input V(wgp) - V(wgn) that its loop holds at the end of integ2's hold phase (doc/datasheet.md, Offset and trim). The 60 mismatch seeds run on integ2 with its bias, clock generator and calibration logic, V1 held at VCMO; the own row with integ1 in place runs the whole filter.
 
 | figure | limit | tt / ss_cold / ff_hot | netlist | margin, status |
 |---|---|---|---|---|
 | centre frequency, ring after a step (kHz) | 31.36 to 32.64 | 32.07 / 32.04 / 32.07 | integ2 extracted | 0.57 kHz, met |
 | Q of the same ring fit | 3.6 to 4.4 (judged on the model) | 3.96 / 3.97 / 3.95 | integ2 extracted | printed |
 | gain at 32 kHz, 0.6 Vpp output (dB) | 11 to 13, tt | 11.91 | integ2 extracted | 0.91 dB, met |
-| THD of that tone with the filter's ring fitted out, 2 and 4 periods (dBc) | -55 (judged on the model) | -98.7, -98.6 | integ2 extracted | printed |
+| THD of that tone with the filter's ring fitted out, 2 and 4 periods (dBc) | -55 (judged on the model) | -99.5, -99.0 | integ2 extracted | printed |
 | supply current while filtering (uA) | at most 280, tt | 218 | integ2 extracted | 62 uA, met |
-| OTA2 input-referred offset after trim, 60 seeds at 1.08 V and -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | CI_TRIMMED | integ2 extracted | CI_TRIMMED_STATUS |
-| OTA2 input-referred offset before trim, same runs, code 32 (mV) | printed | CI_UNTRIMMED | integ2 extracted | printed |
+| OTA2 input-referred offset after trim, 60 seeds at 1.08 V and -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | -0.29 to 0.23 at -40 C, -0.37 to 0.26 at 27 C, -0.27 to 0.35 at 85 C; seeds 12 at -40 C, 14 at 27 C and 7 at 85 C stop in ngspice | integ2 extracted | missed: 3 runs stop in ngspice, pending |
+| OTA2 input-referred offset before trim, same runs, code 32 (mV) | printed | -5.95 to -3.57 | integ2 extracted | printed |
 | calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 / 16.6 / 15.6 | integ2 extracted | 8.4 us, met |
-| OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | CI_RAMP | integ2 extracted | CI_RAMP_STATUS |
-| OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row, RV3) | CI_MOVE | integ2 extracted | CI_MOVE_STATUS |
-| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row, DR4) | CI_WHOLE | integ2 extracted | CI_WHOLE_STATUS |
-| filter output offset, ring and whole-filter trim (mV) | printed | CI_OUTPUT | integ2 extracted | printed |
+| OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | 0.90 / -0.27 / 0.27 | integ2 extracted | 0.10 mV, met |
+| OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row, RV3) | 0.58 / 0.20 / 0.49 | integ2 extracted | 0.42 mV, met |
+| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row, DR4) | -0.33 / -0.29 / -0.22 | integ2 extracted | 0.67 mV, met |
+| filter output offset, ring and whole-filter trim (mV) | printed | ring 0.16 / 0.72 / 1.24; trim_filter 0.18 / 0.11 / 0.46 | integ2 extracted | printed |
 | trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.5 / 19.9 / 22.9 | schematic | 3.9 mV, met |
 | trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 18.2 to 26.3 | schematic | 2.2 mV, met |
 | trim step across code 15, 31, 47, 20 seeds at tt (LSB) | 0.5 to 1.5 (own rows) | 0.83 to 1.07, 0.61 to 1.17, 0.83 to 1.07 | schematic | met |
-| trim span of the drawn integ2 alone, referred to OTA2's input (mV) | at least 16 | CI_SPAN | integ2 extracted | CI_SPAN_STATUS |
+| trim span of the drawn integ2 alone, referred to OTA2's input (mV) | at least 16 | 21.92 / 19.53 / 22.11 | integ2 extracted | 3.5 mV, met |
 | comparator offset, sigma of 20 seeds at tt (mV) | printed | 2.21 | schematic | printed |
 | OTA1, OTA2 unity-gain bandwidth (MHz) | at least 5 | 8.4 / 12.8 / 6.8; 12.3 / 22.4 / 8.9 | schematic | 1.8 MHz, met |
 | OTA1, OTA2 differential phase margin (deg) | at least 60 | 81 / 91 / 70; 95 / 99 / 84 | schematic | 10 deg, met |
 | OTA1, OTA2 common-mode phase margin (deg) | at least 45 | 82 / 86 / 78; 87 / 91 / 84 | schematic | 33 deg, met |
 | switch residue, rising and falling step (%) | at most 0.05 | below 1e-4 at every corner | schematic | met |
 | bias start-up to 2% (us) | at most 10 | 1.91 / 2.00 / 1.90 | schematic | 8 us, met |
-| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.032 / 0.042 / 0.016 | integ2 extracted | met |
+| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.020 / 0.039 / 0.029 | integ2 extracted | met |
 | logic bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | logic | met |
 | integ2 DRC, LVS | 0 errors, match | 0, 356 devices and 30 ports match | layout | met |
 | LU.b and wide-line spacing (scripts/rules.py) | 0 | 0 | layout | met |
 
 The kit's KLayout deck passes two wide lines that are closer than the wide-line rules allow, because it tests a wide line against all metal, where the coincident edges of a wide pair hide each other. scripts/rules.py also tests wide lines among themselves and covers this case, which the C2/CB array's Metal5 plates broke 132 times at their first pitch of 14.5 um.
 
-The whole `.ci/run` took 59 minutes of wall time (3525 s), against the 50-minute aim of this step (pending). The three ring runs took 2535, 2474 and 2430 s of CPU, the tone 1561 s and the 69 trim runs 16797 s. The two `.ci/run`s of 2026-12-24, before the behavioural logic drivers and the comparator routing, took 66 minutes (3968 s) and 69 minutes (4166 s, commit 69aa27a).
+The whole `.ci/run` took 37 minutes of wall time (2234 s) on 8 cores. Its 137 ngspice runs add up to 18635 s of ngspice time (scripts/runcost.py, elapsed time of each single-threaded run while the two configurations shared the cores): 6236 s for the three rings, 1313 s for the tone, 8191 s for the 69 trim runs, 515 s for the three whole-filter trim runs and 1069 s for integ2_trim. On 2 cores that is about 155 minutes, above the aim of about 12000 s (pending, run_cost). The `.ci/run` of the previous commit 56ad33b took 59 minutes (3525 s), with about 16800 s in its 69 trim runs, and those of 2026-12-24 took 66 and 69 minutes.
 
-Not built yet, and so on the pending list: the Python model (Q, THD and f0 agreement rows), the noise estimate, the OpenROAD flow of the calibration logic, and the model fault. The layout fault (a Metal1 gate pad under the minimum area) is caught by drc.
+Not built yet, and so on the pending list: the Python model (Q, THD and f0 agreement rows), the noise estimate, the OpenROAD flow of the calibration logic, the model fault, and the balanced redraw of integ2 (integ2_redraw). offset_trimmed is pending because three of its 60 runs stop in ngspice: the kit's compiled PSP model has no Newton limiting, and ngspice retries a diverged step from its diverged iterate (doc/design_notes.md, Simulator stops). The layout fault (a Metal1 gate pad under the minimum area) is caught by drc.
 
 ![32 kHz tone at tt](doc/tone_tt.png)
 ![ring after release at the three corners](doc/ring.png)
 ![integ2 layout](doc/integ2_layout.png)
 
-The tone and ring plots are drawn by scripts/plots.py (matplotlib) from the waveforms of the .ci/run of 2026-12-25 that the table comes from, integ2 extracted.
+The tone and ring plots are drawn by scripts/plots.py (matplotlib) from the waveforms of the .ci/run of commit 7e4a2f9 that the table comes from, integ2 extracted.
 
 ## Commands
 

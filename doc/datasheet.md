@@ -6,7 +6,7 @@ Pritone is a fully differential switched-capacitor band-pass biquad for the reso
 
 While en is low the calibration logic is held in reset, the filter inputs are ignored and both integrators are held at their idle voltages. When en is high and the bias block asserts ready, the logic searches the 6-bit trim code of OTA2 in 16 clock cycles and then releases both integrators in the same phi1 and raises done. The code is held until en falls.
 
-en may rise together with the supplies when both reach 1.08 V within 50 us. With en rising at the start of a 50 us ramp OTA2's trimmed offset is 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot (trim bench with a planted 5 mV, row offset_trimmed_slow_ramp, `signoff sim signoff/pritone.toml trim --samples 0` of 2026-12-25, integ2 extracted), so the tt figure is close to the limit. On a 100 us ramp at ss_cold the search ended while avdd was still near 0.82 V and left 4.9 mV (run once at ss_cold on 2026-12-24, schematic, read at V1), because ready's replica of the OTA2 pair does not hold the search back far enough. On slower ramps en must rise only after both supplies are above 1.08 V.
+en may rise together with the supplies when both reach 1.08 V within 50 us. With en rising at the start of a 50 us ramp OTA2's trimmed offset is 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot (trim bench with a planted 5 mV, row offset_trimmed_slow_ramp, .ci/run of commit 7e4a2f9, integ2 extracted), so the tt figure is close to the limit. On a 100 us ramp at ss_cold the search ended while avdd was still near 0.82 V and left 4.9 mV (run once at ss_cold on 2026-12-24, schematic, read at V1), because ready's replica of the OTA2 pair does not hold the search back far enough. On slower ramps en must rise only after both supplies are above 1.08 V.
 
 The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. Calibrated at 1.08 V with a planted 5 mV and then run at 1.32 V, OTA2's offset is 0.58, 0.20 and 0.49 mV at tt, ss_cold and ff_hot, read 9 to 11 cycles after the move (row offset_trimmed_supply_move, same runs). The bias core current still rises 6 to 8% over that move, and the LSB with it, so a code found near either end of the span moves by more.
 

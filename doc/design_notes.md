@@ -90,7 +90,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - Bisection of the reproducer: all nodes saved, the XSPICE devices replaced by sources, and the comparator's level buffer removed each stop at the same instant. The clock generator, the bias or integ1 replayed from recorded waveforms each ran through, but with another step sequence. integ2 replayed stopped at 0.748571 us. tmax of 45, 40, 30, 25, 20 or 10 ns ran through, and so did a restart from the exact accepted state (.ic on every node, 252 iterations for 0.3 us).
   - Eight seeds at -40 C, 1.08 V, tt, each to 20 us: 2 stops with xtrtol = 7 (seed 2 at 0.621121 us, seed 5 at 17.0989 us, about 10k timepoints and 40k iterations a run), none without it (about 20k and 65k). With the clock generator held until ready, 1 stop (seed 1 at 0.748338 us, in the ramp while the DAC, comparator latch and bias logic also switch). With chgtol = 1e-16, seeds 1 and 2 stopped.
   - A local build of the kit's PSP model with limiting (gate and junctions, or junctions alone) lost the zero-supply transient operating point, so it was dropped. No circuit change removes the stops, and the fix belongs to the model or to the simulator's retry. xtrtol = 7 stays out.
-  - The trim bench of integ2 with its bias, clocks and logic stops too (seed 12 at -40 C, 0.642 us, 2026-12-25), so integ1 is not needed for it.
+  - The trim bench of integ2 with its bias, clocks and logic stops too (seed 12 at -40 C, 0.642 us, 2026-12-25), so integ1 is not needed for it. With the array at the 14.7 um pitch, the .ci/run of commit 7e4a2f9 stopped 3 of the 69 trim runs (Trimmed offset), against 1 of 63 of the same bench at 14.5 um, another sign that the stops follow the step sequence and not a block.
 
 ## Trimmed offset
 
@@ -100,7 +100,7 @@ offset_trimmed (60 seeds at 1.08 V and -40, 27 and 85 C, planted 5 mV, integ2 ex
 2. Every p/n pair of integ2 routed as a matched pair (2026-12-24, not taken): code 38 at tt instead of 37, +0.49 mV, 13% more area (see Drawn integ2).
 3. The comparator's pairs alone routed as matched pairs, and the behavioural logic drivers (.ci/run of 2026-12-25, commit 56ad33b): 58 seeds within -0.21 to 0.88 mV, seed 14 at 85 C at 1.172 mV, seed 15 at -40 C stopped at 0.644 us.
 
-4. The offset read where the specification names it, at OTA2's inputs (V(wgp) - V(wgn) at the end of the hold phase), with the plant as a threshold shift of the pair and the seeds run on integ2 with its bias, clocks and logic (`signoff sim signoff/pritone.toml trim --corner tt`, 2026-12-25, integ2 extracted at the 14.5 um array pitch): 59 of 60 seeds within -0.40 to 0.35 mV, seed 12 at -40 C stopped at 0.642 us. The .ci/run figures are in the README.
+4. The offset read where the specification names it, at OTA2's inputs (V(wgp) - V(wgn) at the end of the hold phase), with the plant as a threshold shift of the pair and the seeds run on integ2 with its bias, clocks and logic. Best figure, `signoff sim signoff/pritone.toml trim --corner tt` (2026-12-25, integ2 extracted at the 14.5 um array pitch): 59 of 60 seeds within -0.40 to 0.35 mV, seed 12 at -40 C stopped at 0.642 us. In the .ci/run of commit 7e4a2f9 (14.7 um pitch) 57 seeds trim to -0.37 to 0.35 mV and three stop: seed 12 at -40 C at 0.642 us, and seeds 14 at 27 C and 7 at 85 C both at 5.889 us, 30 ns after the clock rise at 5.859 us, early in the search (done rises at 16.60 us).
 
 The +0.3 mV centre of attempt 3 was in V1's level, not at OTA2's input: read at the input the seeds centre within 0.07 mV of zero at each temperature. V1's level also carries integ2's own switch offset and the one-sided clock couplings into C2's top plates, which the search cannot see and which belong to the redraw of integ2. The stops remain (Simulator stops).
 
