@@ -81,12 +81,11 @@ def median_period(time, clock):
 
 def sample_instants(time, clock, after, count):
     """Instants just before each clock fall after a time."""
-    level = 0.5 * (np.max(clock) + np.min(clock))
-    falls = crossings(time, clock, level, rising=False)
-    falls = falls[falls > after]
-    if len(falls) < count:
-        raise MeasureError(f"only {len(falls)} clock periods after {after * 1e6:.2f} us, need {count}")
-    return falls[:count] - HOLD_BEFORE_EDGE
+    instants = edge_instants(time, clock, rising=False)
+    instants = instants[instants + HOLD_BEFORE_EDGE > after]
+    if len(instants) < count:
+        raise MeasureError(f"only {len(instants)} clock periods after {after * 1e6:.2f} us, need {count}")
+    return instants[:count]
 
 
 def edge_instants(time, clock, rising):

@@ -78,7 +78,7 @@ def main(argv=None):
     seconds = sum(entry[1] for entry in totals.values())
     print(f"{count:5d} {seconds:9.0f} {sum(e[2] for e in totals.values()):11.0f} "
           f"{sum(e[3] for e in totals.values()):11.0f}  total of the runs with rusage lines")
-    print(f"{len(missing)} runs without rusage lines (stopped, crashed or a deck that prints none)")
+    print(f"{len(missing)} runs without rusage lines (fault folders, stopped or crashed runs, or a deck that prints none)")
     for relative in missing:
         print(f"  {relative}")
     return 0
