@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 CAL_RTL := rtl/cal.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim caps layout extracted rules logic reset test check tone crossings review
+.PHONY: all cosim caps layout extracted rules logic reset test check tone crossings review flow
 
 all: cosim caps layout extracted
 
@@ -58,6 +58,10 @@ reset: build/logic/tb_reset.vvp
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# rtl/cal.sv through the kit's stock OpenROAD flow into build/flow, on 2 cores
+flow:
+	scripts/flow.sh
 
 # block benches at the crossing corners, run once outside CI; results.md is written before a stop or a miss fails the target
 crossings:
