@@ -54,7 +54,7 @@ cwp2b phi2b vss 150f
 cwp2e phi2e vss 150f
 
 .save v(xint2.wgp) v(xint2.wgn) v(clk) v(done) v(cal_untrim_level) v(cal_finish_level)
-.save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(v2p) v(v2n)
 .control
 * a known threshold shift on top of the seed's own mismatch, so that every run has an offset to trim
 let planted = @n.xint2.xota.xpairp.nsg13_lv_pmos[delvto] + plant
@@ -65,6 +65,8 @@ stop when v(cal_finish_level) > $&logic_high
 tran 50n $&tstop
 rusage all
 wrdata trim.txt v(xint2.wgp)-v(xint2.wgn) v(clk) v(done) v(cal_untrim_level)
+* for the datasheet's plot of the search
+wrdata trim_search.txt v(v2p)-v(v2n) v(clk) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 meas tran override when v(cal_untrim_level)=$&logic_high rise=1
 let found = override - 100n

@@ -9,7 +9,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import biquad  # noqa: E402
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 
 RUN = Path("build/signoff/pritone/spec")
 
@@ -49,10 +52,88 @@ def ring_plot(folders, out):
     figure.savefig(out)
 
 
+def corner_model(folder):
+    data = np.loadtxt(folder / "transfer.txt", ndmin=2)
+    return biquad.Biquad(biquad.Transfer(data[:, 1], data[:, 3]), biquad.Transfer(data[:, 5], data[:, 7]))
+
+
+def response_plot(model_folder, tone_folder, out):
+    filter_model = corner_model(model_folder)
+    frequencies = np.linspace(16e3, 48e3, 33)
+    gains = []
+    for frequency in frequencies:
+        n = np.arange(model_bench.SETTLE_SAMPLES + 1024)
+        phase = 2 * np.pi * frequency / biquad.CLOCK_HZ * n
+        v1, _ = filter_model.run(0.01 * np.sin(phase))
+        tail = slice(model_bench.SETTLE_SAMPLES, None)
+        basis = np.column_stack([np.sin(phase[tail]), np.cos(phase[tail])])
+        coefficients, *_ = np.linalg.lstsq(basis, v1[tail], rcond=None)
+        gains.append(20 * np.log10(np.hypot(*coefficients) / 0.01))
+    fine = np.linspace(8e3, 64e3, 561)
+    tone = measure.tone(str(tone_folder / "tone.txt"), 32e3, 2)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(fine / 1e3, 20 * np.log10(np.abs(biquad.Biquad().response(fine))), color="0.6",
+              label="ideal OTAs, closed form")
+    axis.plot(frequencies / 1e3, gains, ".", label="model with the OTA transfers, tt")
+    axis.plot([32], [tone["gain_db"]], "s", color="C3", label="transistor tone, tt, integ2 extracted")
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("v(outp,outn) / v(inp,inn) (dB)")
+    axis.set_title("frequency response")
+    axis.legend(loc="lower center", fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def distortion_plot(folders, tone_folder, out):
+    amplitudes = np.linspace(0.1, 0.8, 15)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner, folder in folders:
+        filter_model = corner_model(folder)
+        values = []
+        for amplitude in amplitudes:
+            values.append(model_bench.distortion(filter_model, amplitude / 2)[0])
+        axis.plot(amplitudes, values, ".-", label=f"model, {corner}")
+    tone = measure.tone(str(tone_folder / "tone.txt"), 32e3, 2)
+    axis.plot([tone["out_vpp"]], [tone["thd_tr_dbc"]], "s", color="C3", label="transistor tone, tt")
+    axis.axhline(-55, color="0.3", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("output at 32 kHz (Vpp differential)")
+    axis.set_ylabel("THD, harmonics 2 to 5 (dBc)")
+    axis.set_title("distortion against output amplitude")
+    axis.legend(loc="upper left", fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def trim_plot(folder, out):
+    names = ["v2", "clk", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+    time, signals = measure.load(str(folder / "trim_search.txt"), names)
+    high = 0.5 * np.max(signals["clk"])
+    code = sum((signals[f"trim{bit}"] > high) * 2 ** bit for bit in range(6))
+    keep = time < 22e-6
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    upper.plot(1e6 * time[keep], 1e3 * signals["v2"][keep], linewidth=0.6)
+    upper.set_ylabel("v(v2p,v2n) (mV)")
+    upper.set_title("trim search, tt, planted 5 mV, integ2 extracted")
+    upper.grid(alpha=0.3)
+    lower.step(1e6 * time[keep], code[keep], where="post")
+    lower.set_ylabel("trim code")
+    lower.set_xlabel("time from the start of the supply ramp (us)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     out = Path("doc")
+    corners = ("tt", "ss_cold", "ff_hot")
     tone_plot(RUN / "tone" / "tt", out / "tone_tt.png")
-    ring_plot([(corner, RUN / "ring" / corner) for corner in ("tt", "ss_cold", "ff_hot")], out / "ring.png")
+    ring_plot([(corner, RUN / "ring" / corner) for corner in corners], out / "ring.png")
+    response_plot(RUN / "model" / "tt", RUN / "tone" / "tt", out / "response.png")
+    distortion_plot([(corner, RUN / "model" / corner) for corner in corners], RUN / "tone" / "tt",
+                    out / "distortion.png")
+    trim_plot(RUN / "trim" / "tt", out / "trim_search.png")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,98 @@
+"""ngspice runs of the model's block decks at signoff's corner."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# lines of an ngspice log that void a run
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                     r"no such (command|vector)|unable to open|mismatched|too (few|many) parameters",
+                     re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
+
+
+class SpiceError(Exception):
+    pass
+
+
+def environment_path(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set; the model runs as a signoff command bench")
+    path = Path(value)
+    if not path.is_file():
+        raise SpiceError(f"{name} names {path}, which does not exist")
+    return path
+
+
+def defined(text):
+    return {match.group(1).lower() for match in SUBCIRCUIT.finditer(text)}
+
+
+def flatten(path, given, seen=()):
+    """The deck's text with the project's includes read in and the cells that signoff gives left out."""
+    if not path.is_file():
+        raise SpiceError(f"missing deck file {path}")
+    text = path.read_text()
+    text = SUBCIRCUIT.sub(lambda match: "" if match.group(1).lower() in given else match.group(0), text)
+
+    def read(match):
+        other = ROOT / match.group(1)
+        if other in seen:
+            return ""
+        return flatten(other, given, (*seen, path))
+
+    return INCLUDE.sub(read, text).replace("$ROOT", str(ROOT))
+
+
+def run(template, folder, name):
+    """Run a deck of model/ or benches/ in folder with signoff's header and cells; returns the log."""
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    cells = netlist.read_text()
+    body = flatten(ROOT / template, defined(cells))
+    title, _, body = body.partition("\n")
+
+    # ngspice lowers the case of a sim_args path, so the co-simulation image is linked beside the deck
+    def link(match):
+        image = Path(match.group(2))
+        if not image.is_file():
+            raise SpiceError(f"missing co-simulation image {image}; run make cosim")
+        place = folder / f"cosim_{image.name}"
+        place.unlink(missing_ok=True)
+        place.symlink_to(image)
+        return f"{match.group(1)}./{place.name}{match.group(3)}"
+
+    body = COSIM.sub(link, body)
+    deck = folder / f"{name}.sp"
+    standard = Path(os.environ.get("PDK_ROOT", "/nonexistent"), STANDARD_CELLS)
+    if not standard.is_file():
+        raise SpiceError(f"missing the kit's standard-cell netlist {standard}")
+    deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n.include \"{standard}\"\n{body}")
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
+    text = log.read_text(errors="replace")
+    failure = FAILURE.search(text)
+    if done.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit code {done.returncode}"
+        raise SpiceError(f"ngspice failed on {deck}: {reason}; see {log}")
+    return text
+
+
+def rusage(text):
+    """Timepoints, iterations and analysis time that 'rusage all' printed."""
+    found = {}
+    for key, pattern in (("iterations", r"Total iterations = (\d+)"),
+                         ("timepoints", r"Transient timepoints = (\d+)"),
+                         ("seconds", r"Total analysis time \(seconds\) = (\S+)")):
+        match = re.search(pattern, text)
+        if match:
+            found[key] = float(match.group(1))
+    return found
