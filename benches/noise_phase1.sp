@@ -1,0 +1,34 @@
+noise_phase1: phi1 equivalent of the filter, ota1 holding v1 while c2 samples it, ota2 integrating
+* the default gmin of 1e-12 on every junction swamps the 1e9 ohm servos, and the operating point fails without 1e-15
+.options num_threads=1 gmin=1e-15 itl1=2000
+.param phase1=1 phase2=0
+.include $ROOT/cells/integ1.spice
+.include $ROOT/benches/noise_filter.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrdata levels_1.txt v(outp) v(outn) v(v2p) v(v2n) v(vcm) v(vcmi) v(xint1.vgp) v(xint1.vgn) v(xint2.wgp) v(xint2.wgn)
+
+* held at the end of phi1
+noise v(cin) vreference dec 40 1k 100g
+setplot noise1
+wrdata cin_1.txt onoise_spectrum
+noise v(cd) vreference dec 40 1k 100g
+setplot noise3
+wrdata cd_1.txt onoise_spectrum
+noise v(c3) vreference dec 40 1k 100g
+setplot noise5
+wrdata c3_1.txt onoise_spectrum
+noise v(cb) vreference dec 40 1k 100g
+setplot noise7
+wrdata cb_1.txt onoise_spectrum
+
+* ota2 integrating: its virtual ground for the continuous flicker term
+noise v(ground2) vreference dec 40 1k 100g
+setplot noise9
+wrdata ground2_1.txt onoise_spectrum
+rusage all
+.endc
+.end

@@ -1,0 +1,28 @@
+noise_phase2: phi2 equivalent of the filter, ota1 integrating, c2 reset, ota2 holding v2
+* the default gmin of 1e-12 on every junction swamps the 1e9 ohm servos, and the operating point fails without 1e-15
+.options num_threads=1 gmin=1e-15 itl1=2000
+.param phase1=0 phase2=1
+.include $ROOT/cells/integ1.spice
+.include $ROOT/benches/noise_filter.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrdata levels_2.txt v(outp) v(outn) v(v2p) v(v2n) v(vcm) v(vcmi) v(xint1.vgp) v(xint1.vgn) v(xint2.wgp) v(xint2.wgn)
+
+* held at the end of phi2
+noise v(ca) vreference dec 40 1k 100g
+setplot noise1
+wrdata ca_2.txt onoise_spectrum
+noise v(c2) vreference dec 40 1k 100g
+setplot noise3
+wrdata c2_2.txt onoise_spectrum
+
+* ota1 integrating: its virtual ground for the continuous flicker term
+noise v(ground1) vreference dec 40 1k 100g
+setplot noise5
+wrdata ground1_2.txt onoise_spectrum
+rusage all
+.endc
+.end

@@ -78,4 +78,4 @@ Outside CI, `make crossings` runs the block benches at the crossing corners (doc
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim (Icarus), Icarus Verilog, Python 3 with numpy and the klayout module (pytest for the tests, matplotlib for the plots), the IHP SG13G2 kit under PDK_ROOT with its KLayout PCells, and `signoff`, the sign-off command of this workplace, which also runs Magic and netgen for the extraction and LVS of integ2. `signoff run` judges every row of signoff/pritone.limits.toml on the benches. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 with d_cosim (Icarus), Icarus Verilog, Python 3 with numpy, scipy and the klayout module (pytest for the tests, matplotlib for the plots), the IHP SG13G2 kit under PDK_ROOT with its KLayout PCells, and `signoff`, the sign-off command of this workplace, which also runs Magic and netgen for the extraction and LVS of integ2. `signoff run` judges every row of signoff/pritone.limits.toml on the benches. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
