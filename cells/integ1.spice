@@ -1,3 +1,8 @@
+* ota1 sizes, shared with the ota benches: three times the pair current of ota2 and 6 pF of miller capacitance,
+* because the noise that ca holds at the end of phi2 falls with the miller capacitance at the same bandwidth.
+* the shorter nulling resistor keeps the zero near 8 mhz
+.param ota1_pairw=150u ota1_loadw=96u ota1_tailw=30u ota1_miller=63.2u ota1_null=20.4u
+
 .subckt integ1 inp inn v2p v2n outp outn vcmo vcmi ib rst phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb avdd vss
 * junction areas: as=0 lets the kit compute them from w and ng
 
@@ -27,6 +32,7 @@ xg2in p2g p2gb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * ota1
 xota vgp vgn outp outn o1p o1n cmfb ib vcmo phi1 phi1b phi2 phi2b avdd vss ota
++ pairw={ota1_pairw} loadw={ota1_loadw} tailw={ota1_tailw} millerside={ota1_miller} nulll={ota1_null}
 
 * capacitor arrays: the p side of each branch lands on vgn and moves outp
 xcap cinbp cintp cinbn cintn cdbp cdtp cdbn cdtn c3bp c3tp c3bn c3tn outp catp outn catn capa1

@@ -1,4 +1,5 @@
 .subckt ota inp inn outp outn o1p o1n cmfb ibias vcmo phi1 phi1b phi2 phi2b avdd vss
++ pairw=50u loadw=32u tailw=10u millerside=44.7u nulll=23u
 * the kit computes junction areas when as=0, so as/ad/ps/pd are left out
 
 * bias
@@ -18,22 +19,22 @@ xcascres cascodefoot vss vss rhigh w=0.5u l=26u b=0
 
 * tail
 * fixed half: 5 uA
-xtailfixed tail ibias avdd avdd sg13_lv_pmos w=10u l=2u ng=2
+xtailfixed tail ibias avdd avdd sg13_lv_pmos w={tailw} l=2u ng=2
 * cmfb half: 5 uA when cmfb equals cmref
-xtailcm tail tailgate avdd avdd sg13_lv_pmos w=10u l=2u ng=2
+xtailcm tail tailgate avdd avdd sg13_lv_pmos w={tailw} l=2u ng=2
 xtaildiode tailgate tailgate avdd avdd sg13_lv_pmos w=5u l=2u ng=1
 * long and narrow: low gm keeps the common-mode loop well inside the differential one
 xcmdevice tailgate cmfb vss vss sg13_lv_nmos w=1u l=4u ng=1
 
 * input pair
 * 0.1 uA/um: weak inversion, gm near 125 uS at 5 uA; large area for flicker noise
-xpairp o1p inp tail tail sg13_lv_pmos w=50u l=1u ng=10
-xpairn o1n inn tail tail sg13_lv_pmos w=50u l=1u ng=10
+xpairp o1p inp tail tail sg13_lv_pmos w={pairw} l=1u ng=10
+xpairn o1n inn tail tail sg13_lv_pmos w={pairw} l=1u ng=10
 
 * first-stage loads
 * long channel for output resistance, 5 uA each
-xloadp o1p loadgate vss vss sg13_lv_nmos w=32u l=8u ng=4
-xloadn o1n loadgate vss vss sg13_lv_nmos w=32u l=8u ng=4
+xloadp o1p loadgate vss vss sg13_lv_nmos w={loadw} l=8u ng=4
+xloadn o1n loadgate vss vss sg13_lv_nmos w={loadw} l=8u ng=4
 
 * output stage
 * 25 uA: gm near 500 uS puts the second pole near the loop crossover with 7.3 pF
@@ -47,12 +48,12 @@ xsourcep outp ibias avdd avdd sg13_lv_pmos w=100u l=4u ng=10
 xsourcen outn ibias avdd avdd sg13_lv_pmos w=100u l=4u ng=10
 
 * miller compensation
-* 2 pF: 8 MHz with the pair gm at a sampled noise still near the pair's own
-xmillerp outp zerop cap_cmim w=36.5u l=36.5u
-xmillern outn zeron cap_cmim w=36.5u l=36.5u
-* nulling resistor: left-half-plane zero near 8 MHz lifts the phase at the crossover
-xnullp zerop o1p vss rppd w=1u l=46u b=0
-xnulln zeron o1n vss rppd w=1u l=46u b=0
+* 3 pF in ota2: the noise that cb and c3 take in phi1 falls with it, and the loop still crosses above 5 MHz at ff_hot
+xmillerp outp zerop cap_cmim w={millerside} l={millerside}
+xmillern outn zeron cap_cmim w={millerside} l={millerside}
+* nulling resistor: left-half-plane zero near 13 MHz in ota2 lifts the phase at the crossover
+xnullp zerop o1p vss rppd w=1u l={nulll} b=0
+xnulln zeron o1n vss rppd w=1u l={nulll} b=0
 
 * switched-capacitor cmfb
 * sense capacitors, 0.15 pF each

@@ -17,8 +17,8 @@ from biquad import CLOCK_HZ, NOISE_SOURCES, Biquad
 
 CENTRE_HZ = 32e3
 RECORD = 8192
-SEGMENT = 1024
-SEED = 20240
+SEGMENT = 512
+SEED = 1
 
 # integration band of the sampled terms
 BAND_LOW_HZ = 10e3

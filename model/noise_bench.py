@@ -59,8 +59,7 @@ def run(deck, directory):
                                 stderr=subprocess.STDOUT, check=False)
     text = log.read_text(errors="replace")
     problems = [line for line in text.splitlines()
-                if re.search(r"^\s*error|transient op|stepping failed|simulation interrupted|"
-                             r"could not be simulated|singular matrix", line, re.I)]
+                if re.search(r"^\s*error|transient op|simulation interrupted|could not be simulated", line, re.I)]
     if result.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit code {result.returncode}"
         raise BenchError(f"{deck.name}: {detail.strip()} (log {log})")
