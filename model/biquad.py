@@ -86,14 +86,26 @@ class Transfer:
 
 
 def settle(charge, feedback, loading, transfer, guess):
-    """Output V with feedback (x - V) + loading x = charge and x = -e(V)."""
+    """Output V and virtual ground x with feedback (x - V) + loading x = charge and x = -e(V).
+
+    Beyond the ends of its table the OTA saturates: V stays at the end and x takes up the rest of the charge.
+    """
+    def residual(v):
+        x = -transfer(v)
+        return feedback * (x - v) + loading * x - charge
+
+    if transfer.outputs is not None:
+        for end in (transfer.outputs[0], transfer.outputs[-1]):
+            if (end < 0 and residual(end) < 0) or (end > 0 and residual(end) > 0):
+                return end, (charge + feedback * end) / (feedback + loading)
+        guess = min(max(guess, transfer.outputs[0]), transfer.outputs[-1])
     v = guess
     for _ in range(NEWTON_STEPS):
-        x = -transfer(v)
-        residual = feedback * (x - v) + loading * x - charge
         derivative = -(feedback + loading) * transfer.slope(v) - feedback
-        v -= residual / derivative
-    return v
+        v -= residual(v) / derivative
+        if transfer.outputs is not None:
+            v = min(max(v, transfer.outputs[0]), transfer.outputs[-1])
+    return v, -transfer(v)
 
 
 class Biquad:
@@ -124,16 +136,16 @@ class Biquad:
         for n in range(count):
             # phi1: integrator 2 takes V1 through C2
             charge = c["cb"] * (x2 - v2) + self.parasitic2 * x2 + c["c2"] * draws["c2_2"][n] - c["c2"] * v1
-            v2 = settle(charge, c["cb"], loading2, self.ota2, v2) + draws["cb_1"][n]
-            x2 = -self.ota2(v2)
+            v2, x2 = settle(charge, c["cb"], loading2, self.ota2, v2)
+            v2 += draws["cb_1"][n]
 
             # phi2: integrator 1 takes the input, its own output and V2
             charge = (c["ca"] * (x1 - v1) + self.parasitic1 * x1
                       - c["cin"] * (vin[n] + draws["cin_1"][n])
                       + c["cd"] * (v1 - draws["cd_1"][n])
                       + c["c3"] * (v2 - draws["c3_1"][n]))
-            v1 = settle(charge, c["ca"], loading1, self.ota1, v1) + draws["ca_2"][n]
-            x1 = -self.ota1(v1)
+            v1, x1 = settle(charge, c["ca"], loading1, self.ota1, v1)
+            v1 += draws["ca_2"][n]
             out1[n], out2[n] = v1, v2
         return out1, out2
 
@@ -160,13 +172,16 @@ def natural(omega_q):
 
 
 def ring_poles(sequence):
-    """Natural frequency (radians a period) and Q from x[n] = a1 x[n-1] + a2 x[n-2] + c."""
+    """Natural frequency (radians a period) and Q from x[n] = a1 x[n-1] + a2 x[n-2] + c.
+
+    Real poles give a Q below 0.5, so a record that no longer rings still has one.
+    """
     x = np.asarray(sequence, dtype=float)
     rows = np.column_stack([x[1:-1], x[:-2], np.ones(len(x) - 2)])
     (a1, a2, _), *_ = np.linalg.lstsq(rows, x[2:], rcond=None)
-    if a2 >= 0 or abs(a1) >= 2 * math.sqrt(-a2):
-        raise ValueError("record does not ring")
-    radius = math.sqrt(-a2)
-    sigma = -math.log(radius)
-    omega = math.hypot(sigma, math.acos(a1 / (2 * radius)))
-    return omega, omega / (2 * sigma)
+    poles = np.roots([1, -a1, -a2])
+    if np.any(np.abs(poles) >= 1) or np.any((np.abs(poles.imag) < 1e-12) & (poles.real <= 0)):
+        raise ValueError(f"poles {poles} of the record are not those of a decaying low-frequency ring")
+    s = np.log(poles.astype(complex))
+    omega = math.sqrt(abs((s[0] * s[1]).real))
+    return omega, omega / float(-(s[0] + s[1]).real)

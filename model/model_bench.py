@@ -73,9 +73,13 @@ def main():
     try:
         ota1, ota2 = transfers(folder)
         f0_transistor, cost = transistor_ring(folder)
-    except (spice.SpiceError, measure.MeasureError, ValueError) as error:
+    except (spice.SpiceError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    except measure.MeasureError as error:
+        # the model's own figures stand; f0_error_pct is left out, so its row fails as unmeasured
+        print(f"model: transistor ring not measured: {error}", file=sys.stderr)
+        f0_transistor, cost = None, {}
 
     filter_model = biquad.Biquad(ota1, ota2)
     f0_model, q_model = model_ring(filter_model)
@@ -83,13 +87,14 @@ def main():
     figures = {
         "q": q_model,
         "f0_khz": f0_model / 1e3,
-        "f0_transistor_khz": f0_transistor / 1e3,
-        "f0_error_pct": 100 * (f0_model - f0_transistor) / f0_transistor,
         "thd_dbc": thd,
         "out_vpp": 2 * fundamental,
         "gain1_db": 20 * math.log10(ota1.gain()),
         "gain2_db": 20 * math.log10(ota2.gain()),
     }
+    if f0_transistor is not None:
+        figures["f0_transistor_khz"] = f0_transistor / 1e3
+        figures["f0_error_pct"] = 100 * (f0_model - f0_transistor) / f0_transistor
     figures |= {f"ring_{key}": value for key, value in cost.items()}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
