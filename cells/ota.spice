@@ -1,5 +1,5 @@
 .subckt ota inp inn outp outn o1p o1n cmfb ibias vcmo phi1 phi1b phi2 phi2b avdd vss
-+ pairw=50u loadw=32u tailw=10u millerside=44.7u nulll=23u
++ pairw=50u loadw=32u tailw=10u millerside=36.5u nulll=46u
 * the kit computes junction areas when as=0, so as/ad/ps/pd are left out
 
 * bias
@@ -48,10 +48,10 @@ xsourcep outp ibias avdd avdd sg13_lv_pmos w=100u l=4u ng=10
 xsourcen outn ibias avdd avdd sg13_lv_pmos w=100u l=4u ng=10
 
 * miller compensation
-* 3 pF in ota2: the noise that cb and c3 take in phi1 falls with it, and the loop still crosses above 5 MHz at ff_hot
+* 2 pF in ota2: 8 MHz with the pair gm, and an open-loop gain near 50 at the strobe of the trim search
 xmillerp outp zerop cap_cmim w={millerside} l={millerside}
 xmillern outn zeron cap_cmim w={millerside} l={millerside}
-* nulling resistor: left-half-plane zero near 13 MHz in ota2 lifts the phase at the crossover
+* nulling resistor: left-half-plane zero near 8 MHz lifts the phase at the crossover
 xnullp zerop o1p vss rppd w=1u l={nulll} b=0
 xnulln zeron o1n vss rppd w=1u l={nulll} b=0
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import biquad  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
+import noise  # noqa: E402
 
 RUN = Path("build/signoff/pritone/spec")
 
@@ -125,6 +126,37 @@ def trim_plot(folder, out):
     figure.savefig(out)
 
 
+def printed(path):
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def noise_plot(folders, out):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    filter_model = biquad.Biquad()
+    for corner, folder in folders:
+        figures = printed(folder / "command.log")
+        sources = {name: figures[f"{name}_est_uv2"] * 1e-12 for name in biquad.NOISE_SOURCES}
+        frequency, psd = noise.output_psd(sources, biquad=filter_model)
+        keep = (frequency > 2e3) & (frequency < 200e3)
+        referred = psd[keep] / np.abs(filter_model.response(frequency[keep])) ** 2
+        axis.semilogy(frequency[keep] / 1e3, 1e9 * np.sqrt(referred), linewidth=0.8,
+                      label=f"{corner}: {figures['vn_est_nv']:.0f} nV/rtHz at 32 kHz")
+    axis.axhline(500, color="0.3", linestyle="--", linewidth=0.8)
+    axis.axvline(32, color="0.6", linewidth=0.6)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("input-referred (nV/rtHz)")
+    axis.set_title("noise estimate, per-phase sources without flicker, 8192 samples")
+    axis.legend(loc="upper right", fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     out = Path("doc")
     corners = ("tt", "ss_cold", "ff_hot")
@@ -134,6 +166,7 @@ def main():
     distortion_plot([(corner, RUN / "model" / corner) for corner in corners], RUN / "tone" / "tt",
                     out / "distortion.png")
     trim_plot(RUN / "trim" / "tt", out / "trim_search.png")
+    noise_plot([(corner, RUN / "noise" / corner) for corner in corners], out / "noise.png")
 
 
 if __name__ == "__main__":

@@ -53,8 +53,9 @@ def sources(tmp_path_factory):
 def lowpass(vin, noise_c1, noise_c2, c1=C1, c2=C2):
     """vo[n] = C2/(C1+C2) vo[n-1] + C1/(C1+C2) (vin[n-1] + vnC1[n]) + vnC2[n]."""
     previous = c2 / (c1 + c2)
+    forward = c1 / (c1 + c2)
     delayed = np.concatenate([[0.0], vin[:-1]])
-    return signal.lfilter([1.0], [1.0, -previous], (1 - previous) * (delayed + noise_c1) + noise_c2)
+    return signal.lfilter([1.0], [1.0, -previous], forward * (delayed + noise_c1) + noise_c2)
 
 
 def test_phase1_holds_kt_over_c1(sources):

@@ -106,3 +106,25 @@ The +0.3 mV centre of attempt 3 was in V1's level, not at OTA2's input: read at 
 
 The same 60 seeds on the schematic integ2 (`signoff sim signoff/pritone.toml trim --corner tt --schematic`, 2026-12-25, after the .ci/run) trim to -0.27 to 0.35, -0.44 to 0.46 and -0.28 to 0.37 mV at -40, 27 and 85 C, centred within 0.08 mV of zero, and seed 1 at -40 C stops at 0.654 us. So the +0.3 mV centre comes from the drawn integ2's wiring outside the comparator, and the trim itself meets the row on the schematic wherever ngspice runs through.
 
+
+## Model
+
+- The OTA transfer deck first ran its dc sweep at reltol = 1e-7 and vntol = 1e-11, and the operating point failed (source stepping and the transient fallback both). At reltol = 1e-6 and vntol = 1e-9 it converges at every corner, and the input difference, some 25 uV at 0.3 V of output, still resolves to below 0.1%.
+- The model's transistor ring first stopped at once ("unknown subckt" for the clock buffer), because a command bench gets only the cells that it lists and the kit's standard cells are not among them. The model's decks now include the kit's standard-cell netlist.
+- The first circuit fault of the model (the ota's first-stage loads at a tenth of their length) made OTA1 of the final sizing reach only 0.27 V of output, and the model stopped on an output outside its transfer table instead of reading a figure. An OTA now saturates at the ends of its table, with its virtual ground taking the rest of the charge, and a record with real poles reads as a Q below 0.5: the fault reads Q = 0.17 and a THD of -8.5 dBc at tt (transfer record of `signoff sim` on the patched copy, 2026-12-25).
+
+## Noise
+
+The per-phase estimate (noise bench, integ2 extracted, OTAs and switches of the kit) missed the row at first: 554, 378 and 666 nV/rtHz at tt, ss_cold and ff_hot in closed form, against the plan's first cut of about 400 at ff_hot. The plan counted the OTAs as 120% of the switches' power, but the noise that CA holds at the end of phi2 and that CB and C3 hold at the end of phi1 comes mostly from the OTAs over their whole closed-loop bandwidth: in ngspice's device breakdown at ff_hot (the phase decks of attempt 3 with the noise summary on), OTA1's devices give 85% of the noise held on CA and its switches 11%, and OTA2's input pair and nulling resistors alone give 47% of the noise held on CB. That noise falls with the Miller capacitance at a fixed bandwidth, so each attempt raises it. Figures are the record (seed 1) and the closed form of the same sources at ff_hot, `signoff sim signoff/pritone.toml noise --corner ff_hot`, 2026-12-25.
+
+1. OTA1 at twice its pair current, load and tail widths and 4 pF of Miller capacitance: 598 and 587 nV/rtHz. The noise held on CA fell by 42%, but CB and C3 hardly moved, because in phi1 they take OTA2's noise.
+2. As 1, with OTA2 at 3 pF and half its nulling resistor: 545 and 532. The noise held on CB and C3 fell by 30%.
+3. OTA1 at three times its pair current and 6 pF with a third of its nulling resistor: 516 and 503, the best figure, but OTA1's phase margin at ff_hot fell to 55 deg against 60 (ota_ac), because the zero moved up to 13 MHz. With the resistor at 5.3 kohm, which keeps the zero near 8 MHz, the margin is 65.6 deg and the estimate 530 and 516 (444 and 330 at tt and ss_cold).
+
+The .ci/run of attempt 3 (commit e60318e, 66 minutes) then missed offset_trimmed_slow_ramp at ss_cold, a row met before: 4.96 mV with code 48 against 39 on the 2 us ramp. OTA2's slower loop (5.5 MHz at ff_hot, 8 MHz at ss_cold, against 8.9 and 22.4) lowers its open-loop gain at the strobe, and on a 50 us ramp the first bits are decided while avdd is still low. OTA2 is therefore back at 2 pF and 12 kohm, and only OTA1 keeps the larger sizes: 486, 353 and 583 nV/rtHz at tt, ss_cold and ff_hot (closed form 477, 342 and 573). The row misses at ff_hot, and the 50 us ramp at ss_cold trims to -0.27 mV again (`signoff sim signoff/pritone.toml trim --corner ss_cold --at ramp=5e-5`).
+
+The larger OTA1 also moved the filter's output offset, a printed figure with no limit: the whole-filter trim at tt (trim_filter, integ2 extracted, 2026-12-25) reads +0.18 mV with the first OTA1, -4.98 mV with OTA1 at three times its pair, load and tail widths and the first 2 pF and 12 kohm, and -4.98 mV with the 6 pF and 5.3 kohm kept. So the shift comes with the wider input pair, loads and tail, not with the compensation. OTA2's input offset after trim is the same in all three (-0.33 mV, code 38). Its mechanism is not traced. One candidate is V1's common mode: the drawn C2 plates couple unequally to the bottom plates, so that each millivolt of V1 common-mode error becomes about -33 uV of differential offset (design review, RW10), and 150 mV of common-mode shift would account for it. That is checked with the redraw of integ2.
+
+What is left is mostly OTA2's pair and nulling resistors in phi1. A lower OTA2 noise without a slower OTA2 needs more pair current, and the trim step referred to OTA2's input falls with its transconductance, so the trim DAC's unit current must grow with it. That belongs with the redraw of integ2.
+
+The 8192-sample record scatters about its expected value: with the first design's sources at ff_hot, seeds 1 to 20 gave 587 to 713 nV/rtHz (standard deviation 4.9%) with Welch segments of 512 samples and the five bins within 4 kHz of f0 averaged, and 6.3% with segments of 1024 and bins within 2 kHz. The bench uses the first (seed 1), and prints the closed form beside it.
