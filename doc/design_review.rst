@@ -125,13 +125,13 @@ The plan was reviewed before design by reading and hand calculation, against the
    * - RV8
      - minor
      - The model bench's own transistor ring reruns at every corner under the model fault.
-     - Entered only; the model is the next step.
-     - Not built yet (pending).
+     - The model bench's ring is the start of the ring bench's record, 32 samples after done (model/ring_short.sp, 53 us against 266 us, the same largest step).
+     - .ci/run of commit f6ce128: f0 of the 32-sample ring 32.188, 32.117 and 32.156 kHz against 32.170, 32.112 and 32.144 kHz from the 250-sample ring at tt, ss_cold and ff_hot (+0.05, +0.02 and +0.04%), integ2 extracted. The short ring takes 357 to 382 s of ngspice time, 59000 timepoints and 190000 iterations a corner, against 2022 s, 306000 and 978000 for the ring bench at tt. With 64 samples (.ci/run of commit e60318e) it took 610 s.
    * - RV9
      - minor
      - The stored text of the reference article's first-order low-pass difference equation prints C1/(C1+C2) as the coefficient of the previous output, where charge conservation gives C2/(C1+C2).
-     - Entered only; the noise tests of the next step derive the equations from charge conservation.
-     - Not built yet (pending).
+     - The difference equations of the article's example and of the filter's model are derived from charge conservation, and the tests say so where the article is cited. A pytest case checks the low-pass's unity gain at DC.
+     - tests/test_noise_article.py in every .ci/run: kT/C1 and kT C1/(C2(C1+C2)) from the project's own .noise decks within 1%, the shaped PSD against its closed form within 15% in four bands, unity DC gain, and a clear error on a missing .noise file. Run once on a copy with the printed coefficient, the DC-gain case fails (1.133), and with C1 and C2 swapped the two mean-square cases fail.
    * - RV10
      - minor
      - The four whole-filter decks repeated their options, supplies, clock, DUT and loads.

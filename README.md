@@ -19,48 +19,58 @@ The design is described in doc/datasheet.md. doc/design_review.rst keeps the rev
 
 ## Results
 
-integ2 is drawn and extracted; every bench that holds it simulates its extracted netlist (build/extracted/integ2_sim.spice, capacitance only, parallel fingers merged), as the run folders' cells.spice show, though signoff's values.csv of signoff/pritone.toml labels these figures "schematic". The rest is schematic (kit transistors, MIM capacitors and poly resistors, estimated wire loads). None is from the model, which is not built yet. All figures come from one `.ci/run` of commit 7e4a2f9 on a clean clone with an empty HOME on 2026-12-25 (8 cores): signoff/integ2.toml ended SIGNOFF PASS and signoff/pritone.toml SIGNOFF OPEN, with every failure on the pending list. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C). OTA2's offset is the differential input V(wgp) - V(wgn) that its loop holds at the end of integ2's hold phase (doc/datasheet.md, Offset and trim). The 60 mismatch seeds run on integ2 with its bias, clock generator and calibration logic, V1 held at VCMO; the own row with integ1 in place runs the whole filter.
+integ2 is drawn and extracted; every bench that holds it simulates its extracted netlist (build/extracted/integ2_sim.spice, capacitance only, parallel fingers merged), as the run folders' cells.spice show, though signoff's values.csv of signoff/pritone.toml labels these figures "schematic". The rest is schematic (kit transistors, MIM capacitors and poly resistors, estimated wire loads). Q, THD and the f0 agreement come from the Python model (model/), whose OTA transfers and reference ring are simulated at the same corner in the same run, and the noise figure is an estimate from per-phase .noise runs. All figures come from one `.ci/run` of commit f6ce128 on a clean clone with an empty HOME on 2026-12-25 (8 cores): signoff/integ2.toml ended SIGNOFF PASS and signoff/pritone.toml SIGNOFF OPEN, with every failure on the pending list. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C). OTA2's offset is the differential input V(wgp) - V(wgn) that its loop holds at the end of integ2's hold phase (doc/datasheet.md, Offset and trim).
 
 | figure | limit | tt / ss_cold / ff_hot | netlist | margin, status |
 |---|---|---|---|---|
-| centre frequency, ring after a step (kHz) | 31.36 to 32.64 | 32.07 / 32.04 / 32.07 | integ2 extracted | 0.57 kHz, met |
-| Q of the same ring fit | 3.6 to 4.4 (judged on the model) | 3.96 / 3.97 / 3.95 | integ2 extracted | printed |
+| centre frequency, ring after a step (kHz) | 31.36 to 32.64 | 32.17 / 32.11 / 32.14 | integ2 extracted | 0.47 kHz, met |
+| Q, ring of the model | 3.6 to 4.4 | 4.02 / 4.02 / 4.02 | model | 0.38, met |
+| model f0 against the transistors' (%) | -1 to 1 | -0.60 / -0.38 / -0.51 | model, integ2 extracted | 0.40%, met |
+| THD at 0.6 Vpp differential output (dBc) | at most -55 (stretch -65 at tt) | -113.9 / -112.3 / -109.8 | model | 54.8 dB, met |
+| input-referred noise at 32 kHz (nV/rtHz) | at most 500 (stretch 300) | 486 / 353 / 583 | estimate, integ2 extracted | missed at ff_hot, pending |
 | gain at 32 kHz, 0.6 Vpp output (dB) | 11 to 13, tt | 11.91 | integ2 extracted | 0.91 dB, met |
-| THD of that tone with the filter's ring fitted out, 2 and 4 periods (dBc) | -55 (judged on the model) | -99.5, -99.0 | integ2 extracted | printed |
-| supply current while filtering (uA) | at most 280, tt | 218 | integ2 extracted | 62 uA, met |
+| THD of that tone with the filter's ring fitted out (dBc) | printed | -92.9 | integ2 extracted | printed |
+| supply current while filtering (uA) | at most 280, tt | 261.9 | integ2 extracted | 18.1 uA, met |
 | OTA2 input-referred offset after trim, 60 seeds at 1.08 V and -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | -0.29 to 0.23 at -40 C, -0.37 to 0.26 at 27 C, -0.27 to 0.35 at 85 C; seeds 12 at -40 C, 14 at 27 C and 7 at 85 C stop in ngspice | integ2 extracted | missed: 3 runs stop in ngspice, pending |
 | OTA2 input-referred offset before trim, same runs, code 32 (mV) | printed | -5.95 to -3.57 | integ2 extracted | printed |
 | calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 / 16.6 / 15.6 | integ2 extracted | 8.4 us, met |
 | OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | 0.90 / -0.27 / 0.27 | integ2 extracted | 0.10 mV, met |
 | OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row, RV3) | 0.58 / 0.20 / 0.49 | integ2 extracted | 0.42 mV, met |
-| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row, DR4) | -0.33 / -0.29 / -0.22 | integ2 extracted | 0.67 mV, met |
-| filter output offset, ring and whole-filter trim (mV) | printed | ring 0.16 / 0.72 / 1.24; trim_filter 0.18 / 0.11 / 0.46 | integ2 extracted | printed |
+| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row, DR4) | -0.33 / -0.30 / -0.23 | integ2 extracted | 0.67 mV, met |
+| filter output offset, ring and whole-filter trim (mV) | printed | ring -4.10 / -2.93 / -3.79; trim_filter -4.98 / -4.11 / -5.66 | integ2 extracted | printed |
 | trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.5 / 19.9 / 22.9 | schematic | 3.9 mV, met |
-| trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 18.2 to 26.3 | schematic | 2.2 mV, met |
+| trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 18.25 to 26.33 | schematic | 2.25 mV, met |
 | trim step across code 15, 31, 47, 20 seeds at tt (LSB) | 0.5 to 1.5 (own rows) | 0.83 to 1.07, 0.61 to 1.17, 0.83 to 1.07 | schematic | met |
 | trim span of the drawn integ2 alone, referred to OTA2's input (mV) | at least 16 | 21.92 / 19.53 / 22.11 | integ2 extracted | 3.5 mV, met |
 | comparator offset, sigma of 20 seeds at tt (mV) | printed | 2.21 | schematic | printed |
-| OTA1, OTA2 unity-gain bandwidth (MHz) | at least 5 | 8.4 / 12.8 / 6.8; 12.3 / 22.4 / 8.9 | schematic | 1.8 MHz, met |
-| OTA1, OTA2 differential phase margin (deg) | at least 60 | 81 / 91 / 70; 95 / 99 / 84 | schematic | 10 deg, met |
-| OTA1, OTA2 common-mode phase margin (deg) | at least 45 | 82 / 86 / 78; 87 / 91 / 84 | schematic | 33 deg, met |
-| switch residue, rising and falling step (%) | at most 0.05 | below 1e-4 at every corner | schematic | met |
+| OTA1, OTA2 unity-gain bandwidth (MHz) | at least 5 | 10.8 / 19.8 / 7.8; 12.3 / 22.4 / 8.9 | schematic | 2.8 MHz, met |
+| OTA1, OTA2 differential phase margin (deg) | at least 60 | 79 / 90 / 66; 95 / 99 / 84 | schematic | 5.6 deg, met |
+| OTA1, OTA2 common-mode phase margin (deg) | at least 45 | 75 / 83 / 69; 87 / 91 / 84 | schematic | 24 deg, met |
+| switch residue, rising and falling step (%) | at most 0.05 | below 5e-5 at every corner | schematic | met |
 | bias start-up to 2% (us) | at most 10 | 1.91 / 2.00 / 1.90 | schematic | 8 us, met |
-| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.020 / 0.039 / 0.029 | integ2 extracted | met |
+| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.037 / 0.073 / 0.024 | integ2 extracted | met |
 | logic bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | logic | met |
+| calibration logic through the stock OpenROAD flow: setup and hold slack, slow and fast library corners, 5% derate (ns); routing violations | at least 0; 0 | 4.280 and 0.341 slow, 4.586 and 0.113 fast; 0 | routed logic | met |
 | integ2 DRC, LVS | 0 errors, match | 0, 356 devices and 30 ports match | layout | met |
 | LU.b and wide-line spacing (scripts/rules.py) | 0 | 0 | layout | met |
 
 The kit's KLayout deck passes two wide lines that are closer than the wide-line rules allow, because it tests a wide line against all metal, where the coincident edges of a wide pair hide each other. scripts/rules.py also tests wide lines among themselves and covers this case, which the C2/CB array's Metal5 plates broke 132 times at their first pitch of 14.5 um.
 
-The whole `.ci/run` took 37 minutes of wall time (2234 s) on 8 cores. Its 137 ngspice runs add up to 18635 s of ngspice time (scripts/runcost.py, elapsed time of each single-threaded run while the two configurations shared the cores): 6236 s for the three rings, 1313 s for the tone, 8191 s for the 69 trim runs, 515 s for the three whole-filter trim runs and 1069 s for integ2_trim. On 2 cores that is about 155 minutes, above the aim of about 12000 s (pending, run_cost). The `.ci/run` of the previous commit 56ad33b took 59 minutes (3525 s), with about 16800 s in its 69 trim runs, and those of 2026-12-24 took 66 and 69 minutes.
+OTA1 runs at three times the pair current of OTA2 with 6 pF of Miller capacitance, because the per-phase noise estimate showed the noise that CA holds at the end of phi2 to come mostly from OTA1. This lowered the estimate at ff_hot from 666 to 573 nV/rtHz (closed form of the per-phase sources), and raised the supply current from 218 to 262 uA. It also moved the filter's output offset from about +0.2 mV to -3 to -5.7 mV, while OTA2's trimmed input offset did not move. The cause is not traced yet (doc/design_notes.md, Noise). A larger Miller capacitor on OTA2 lowered the estimate further, to 530 nV/rtHz at ff_hot, but slowed OTA2 so far that the trim on a 50 us ramp at ss_cold missed (4.96 mV in the .ci/run of commit e60318e), so it was taken back.
 
-Not built yet, and so on the pending list: the Python model (Q, THD and f0 agreement rows), the noise estimate, the OpenROAD flow of the calibration logic, the model fault, and the balanced redraw of integ2 (integ2_redraw). offset_trimmed is pending because three of its 60 runs stop in ngspice: the kit's compiled PSP model has no Newton limiting, and ngspice retries a diverged step from its diverged iterate (doc/design_notes.md, Simulator stops). The layout fault (a Metal1 gate pad under the minimum area) is caught by drc.
+The whole `.ci/run` took 51 minutes of wall time (3032 s) on 8 cores. Its 137 deck runs add up to 18403 s of ngspice time (scripts/runcost.py, elapsed time of each single-threaded run while the two configurations shared the cores): 6131 s for the three rings, 1278 s for the tone, 8186 s for the 69 trim runs, 510 s for the three whole-filter trim runs and 1052 s for integ2_trim. runcost.py reads the run.log of deck benches only, so the command benches are not in that sum: the model bench's three 32-sample rings took 357 to 382 s each, its fault run 312 to 313 s a ring where the ring could be fitted, and the noise bench 20 to 26 s a corner (their printed figures), about 2100 s in all. The `.ci/run` of commit e60318e (OTA2 at 3 pF and the model's ring at 64 samples) took 66 minutes (3983 s) and ended SIGNOFF FAIL on the 50 us ramp trim at ss_cold. The one of commit 7e4a2f9, before the model, the noise bench and the flow, took 37 minutes (2234 s).
+
+Not met, and so on the pending list: the noise estimate at ff_hot (three recorded attempts in doc/design_notes.md, Noise) and offset_trimmed, because three of its 60 runs stop in ngspice: the kit's compiled PSP model has no Newton limiting, and ngspice retries a diverged step from its diverged iterate (doc/design_notes.md, Simulator stops). The balanced redraw of integ2 (integ2_redraw) is not built. The layout fault (a Metal1 gate pad under the minimum area) is caught by drc. The circuit faults are a nulling resistor drawn ten times wide, caught by OTA1's phase margin, and first-stage loads at a tenth of their length, caught by the model's Q (0.17 at tt), and the logic fault is a clear raised only once, caught by the self-checking bench.
 
 ![32 kHz tone at tt](doc/tone_tt.png)
 ![ring after release at the three corners](doc/ring.png)
+![frequency response, model and transistor tone](doc/response.png)
+![distortion against output amplitude](doc/distortion.png)
+![noise estimate](doc/noise.png)
+![trim search](doc/trim_search.png)
 ![integ2 layout](doc/integ2_layout.png)
 
-The tone and ring plots are drawn by scripts/plots.py (matplotlib) from the waveforms of the .ci/run of commit 7e4a2f9 that the table comes from, integ2 extracted.
+The plots are drawn by scripts/plots.py (matplotlib) from the run folders of the .ci/run of commit f6ce128 that the table comes from.
 
 ## Commands
 
@@ -72,10 +82,10 @@ Run the tests, which run `signoff run` whole on every configuration in signoff/ 
 
     make check
 
-Outside CI, `make crossings` runs the block benches at the crossing corners (doc/crossings.md) and `make review` the design-review runs of integ1 settling and the OTA2 tail after done.
+Outside CI, `make crossings` runs the block benches at the crossing corners (doc/crossings.md), `make review` the design-review runs of integ1 settling and the OTA2 tail after done, and `make flow` the calibration logic through the OpenROAD flow into build/flow (the flow bench runs the same script).
 
 .ci/run installs what these need and runs `make check`.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim (Icarus), Icarus Verilog, Python 3 with numpy, scipy and the klayout module (pytest for the tests, matplotlib for the plots), the IHP SG13G2 kit under PDK_ROOT with its KLayout PCells, and `signoff`, the sign-off command of this workplace, which also runs Magic and netgen for the extraction and LVS of integ2. `signoff run` judges every row of signoff/pritone.limits.toml on the benches. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice 45 with d_cosim (Icarus), Icarus Verilog, Python 3 with numpy, scipy and the klayout module (pytest for the tests, matplotlib for the plots), the IHP SG13G2 kit under PDK_ROOT with its KLayout PCells, the OpenROAD flow scripts under FLOW_HOME with openroad, yosys (with its built-in read_slang), klayout and a Python 3 with the yaml module for the flow's helpers (scripts/flow.sh takes $PYTHON_EXE or the first python3 that has it), and `signoff`, the sign-off command of this workplace, which also runs Magic and netgen for the extraction and LVS of integ2. `signoff run` judges every row of signoff/pritone.limits.toml on the benches. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.

@@ -1,24 +1,42 @@
 # Pritone datasheet
 
-Pritone is a fully differential switched-capacitor band-pass biquad for the resonator pick-off of a capacitive MEMS sensor, on IHP SG13G2. It is centred at 32 kHz with a Q of 4 and a peak gain of 12 dB, clocked at 1.024 MHz, and it trims the input offset of its second OTA at power-up. The second integrator (integ2) is drawn and is simulated from its extracted netlist (capacitance only) wherever a bench holds it; the rest is schematic, with estimated wire loads. Every figure below names the run that made it and says which it comes from.
+Pritone is a fully differential switched-capacitor band-pass biquad for the resonator pick-off of a capacitive MEMS sensor, on IHP SG13G2. It is centred at 32 kHz with a Q of 4 and a peak gain of 12 dB, clocked at 1.024 MHz, and it trims the input offset of its second OTA at power-up. The second integrator (integ2) is drawn and is simulated from its extracted netlist (capacitance only) wherever a bench holds it. The rest is schematic, with estimated wire loads. Every figure below names the run that made it and says whether it comes from the schematic, the extracted integ2 or the model.
 
 ## Operation
 
-While en is low the calibration logic is held in reset, the filter inputs are ignored and both integrators are held at their idle voltages. When en is high and the bias block asserts ready, the logic searches the 6-bit trim code of OTA2 in 16 clock cycles and then releases both integrators in the same phi1 and raises done. The code is held until en falls.
+While en is low the calibration logic is held in reset, the filter inputs are ignored and both integrators are held at their idle voltages. When en is high and the bias block asserts ready, the logic searches the 6-bit trim code of OTA2, then releases both integrators in the same phi1 and raises done. The code is held until en falls. The output is the band-pass output V1 of the first integrator, held while clk is high.
 
-en may rise together with the supplies when both reach 1.08 V within 50 us. With en rising at the start of a 50 us ramp OTA2's trimmed offset is 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot (trim bench with a planted 5 mV, row offset_trimmed_slow_ramp, .ci/run of commit 7e4a2f9, integ2 extracted), so the tt figure is close to the limit. On a 100 us ramp at ss_cold the search ended while avdd was still near 0.82 V and left 4.9 mV (run once at ss_cold on 2026-12-24, schematic, read at V1), because ready's replica of the OTA2 pair does not hold the search back far enough. On slower ramps en must rise only after both supplies are above 1.08 V.
+### Calibration sequence
 
-The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. Calibrated at 1.08 V with a planted 5 mV and then run at 1.32 V, OTA2's offset is 0.58, 0.20 and 0.49 mV at tt, ss_cold and ff_hot, read 9 to 11 cycles after the move (row offset_trimmed_supply_move, same runs). The bias core current still rises 6 to 8% over that move, and the LSB with it, so a code found near either end of the span moves by more.
+| step | clock cycles | time at 1.024 MHz |
+|---|---|---|
+| ready through the two-stage synchroniser | 2 | 2.0 us |
+| reset of both integrators | 1 | 1.0 us |
+| 6 bits, MSB first, two cycles a bit | 12 | 11.7 us |
+| load of the code and release | 1 | 1.0 us |
+| total after ready | 16 | 15.6 us |
+
+In each bit the trial code is applied in phi1 of the first cycle, and OTA2 is cleared by shorting its outputs together and its first-stage outputs together. OTA2 then integrates its residual offset open loop until the comparator strobes at the rise of phi2 in the second cycle, and the decision is registered on the next rising clock edge. During the trials the half-size DAC unit is steered against the trial, and it moves to the other side after the last bit, so that the residue centres on zero. The comparator clock is gated off once the code is loaded.
+
+![trim search](trim_search.png)
+
+The plot shows the search at tt with a planted 5 mV (trim bench, .ci/run of commit f6ce128, integ2 extracted). The short spikes in the code are instants at which the six trim lines change a little apart. At 20.7 us the bench forces code 32 to read the offset before trim.
+
+### Supplies and enable
+
+avdd and dvdd run from 1.08 to 1.32 V. en may rise together with the supplies when both reach 1.08 V within 50 us. On slower ramps en must rise only after both supplies are above 1.08 V, because on a 100 us ramp at ss_cold the search ended while avdd was still near 0.82 V and left 4.9 mV (run once at ss_cold on 2026-12-24, schematic, read at V1): ready's replica of the OTA2 pair does not hold the search back far enough.
+
+The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. The bias core current still rises 6 to 8% from 1.08 to 1.32 V, and the LSB with it, so a code found near either end of the span moves by more than one found near the middle.
 
 ## Offset and trim
 
-OTA2's input-referred offset is given as V(wgp) - V(wgn), the differential input of OTA2 that its closed loop holds at the end of integ2's hold phase (phase 2, just before clk rises). The trim benches read it 20 ns before each rising edge of clk and average three cycles, from the second cycle after done, with the code found and again with the DAC forced to code 32 (half unit low), which gives the offset before trim. A planted offset is a threshold shift of OTA2's input pair (delvto of its device on o1p). A threshold shift of +5 mV on that device reads as -5.03 mV before trim at tt (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, with and without the plant, integ2 extracted) and moves the code found from 31 to 38, against 7.1 LSB expected from the span of 21.9 mV.
+OTA2's input-referred offset is given as V(wgp) - V(wgn), the differential input of OTA2 that its closed loop holds at the end of integ2's hold phase (phase 2, just before clk rises). The trim benches read it 20 ns before each rising edge of clk and average three cycles, from the second cycle after done, with the code found and again with the DAC forced to code 32 (half unit low), which gives the offset before trim. A planted offset is a threshold shift of OTA2's input pair (delvto of its device on o1p). A threshold shift of +5 mV on that device moves the code found at tt from 31 to 38, against 7.1 LSB expected from the span (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, with and without the plant, integ2 extracted, 2026-12-25).
 
-The filter's output offset is the differential level that V1 settles to, and is a different figure. It carries integ2's own switch offset, which the open-loop search cannot see, and the C2 top-plate wiring, which scales OTA2's offset by about 1.2 at V1 on the drawn integ2. It is printed by the ring bench (output_offset_mv) and by the whole-filter trim bench (trim_filter).
+The filter's output offset is the differential level that V1 settles to, and is a different figure. It carries integ2's own switch offset, which the open-loop search cannot see, and the C2 top-plate wiring, which scales OTA2's offset by about 1.2 at V1 on the drawn integ2. It is printed by the ring bench and by the whole-filter trim bench (trim_filter).
 
 ## Output timing
 
-outp and outn are valid while clk is high, from 160 ns after its rising edge until its falling edge. After the falling edge the outputs step by up to 55 mV while the first integrator takes its next charge. The tone bench at tt (0.6 Vpp differential, `signoff sim signoff/pritone.toml tone --corner tt` of 2026-12-24, integ2 as schematic) settles within 0.6 mV of the held value 154 ns after the rising edge at worst over 50 cycles.
+outp and outn are valid while clk is high, from 160 ns after its rising edge until its falling edge. After the falling edge the outputs step by up to 55 mV while the first integrator takes its next charge. The tone bench at tt (0.6 Vpp differential, `signoff sim signoff/pritone.toml tone --corner tt` of 2026-12-24, integ2 as schematic) settles within 0.6 mV of the held value 154 ns after the rising edge at worst over 50 cycles. That run predates the wider OTA1 and was not repeated.
 
 ## Ports
 
@@ -36,6 +54,104 @@ outp and outn are valid while clk is high, from 160 ns after its rising edge unt
 
 The transistor cell `pritone` (cells/pritone.spice) holds the analog part. The calibration logic (rtl/cal.sv) drives it through buffers on dvdd, and each logic signal is buffered again on avdd inside the block that it drives.
 
+## Characteristics
+
+Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst case), ff_hot (ff, 1.32 V, 85 C, best case). Every transistor figure below comes from the .ci/run of commit f6ce128 on a clean clone (2026-12-25), in which signoff/pritone.toml ended SIGNOFF OPEN and signoff/integ2.toml SIGNOFF PASS. "Extracted" means that the bench simulates integ2 from its extracted netlist and the rest as schematic. The model's figures are computed by the model bench from block simulations at the same corner in the same run. Noise figures are estimates.
+
+| figure | limit | tt | ss_cold | ff_hot | margin | netlist | bench |
+|---|---|---|---|---|---|---|---|
+| centre frequency, ring after a step, corrected for Q (kHz) | 31.36 to 32.64 | 32.17 | 32.11 | 32.14 | 0.47 kHz | extracted | ring |
+| Q, ring of the model | 3.6 to 4.4 | 4.02 | 4.02 | 4.02 | 0.38 | model | model |
+| Q of the transistor ring, printed | | 3.97 | 3.96 | 3.95 | | extracted | ring |
+| model centre frequency against the transistors' (%) | -1 to 1 | -0.60 | -0.38 | -0.51 | 0.40% | model | model |
+| THD at 0.6 Vpp differential output, 32 kHz (dBc) | at most -55, stretch -65 at tt | -113.9 | -112.3 | -109.8 | 54.8 dB | model | model |
+| THD of the transistor tone with the filter's ring fitted out, printed (dBc) | | -92.9 | | | | extracted | tone |
+| input-referred noise at 32 kHz, estimate (nV/rtHz) | at most 500, stretch 300 | 486 | 353 | 583 | missed by 83 at ff_hot | estimate | noise |
+| gain at 32 kHz for 0.6 Vpp output (dB) | 11 to 13, tt | 11.91 | | | 0.91 dB | extracted | tone |
+| supply current while filtering (uA) | at most 280, tt | 261.9 | | | 18.1 uA | extracted | tone |
+| OTA2 offset after trim, 20 seeds at 1.08 V each at -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | | | | missed: 3 of 60 runs stop in ngspice | extracted | trim |
+| the same, the 57 runs that end (mV) | | | | | -0.29 to 0.23 at -40 C, -0.37 to 0.26 at 27 C, -0.27 to 0.35 at 85 C | extracted | trim |
+| OTA2 offset before trim, same runs, printed (mV) | | | | | -5.95 to -3.57 | extracted | trim |
+| calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 | 16.6 | 15.6 | 8.4 us | extracted | trim |
+| trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.5 | 19.9 | 22.9 | 3.9 mV | schematic | trimdac |
+| trim span of the drawn integ2 alone, input-referred (mV) | at least 16 | 21.9 | 19.5 | 22.1 | 3.5 mV | extracted | integ2_trim |
+| OTA1 unity-gain bandwidth (MHz) | at least 5 | 10.8 | 19.8 | 7.8 | 2.8 MHz | schematic | ota_ac |
+| OTA2 unity-gain bandwidth (MHz) | at least 5 | 12.3 | 22.4 | 8.9 | 3.9 MHz | schematic | ota_ac |
+| OTA1 differential phase margin (deg) | at least 60 | 79.0 | 90.0 | 65.6 | 5.6 deg | schematic | ota_ac |
+| OTA2 differential phase margin (deg) | at least 60 | 95.4 | 99.4 | 84.4 | 24.4 deg | schematic | ota_ac |
+| OTA1, OTA2 common-mode phase margin (deg) | at least 45 | 75.1, 87.0 | 82.9, 90.7 | 69.3, 83.5 | 24.3 deg | schematic | ota_ac |
+| switch residue, rising and falling steps (%) | at most 0.05 | 8.5e-6, 4.7e-6 | 2.9e-6, 2.9e-6 | 2.6e-5, 4.3e-5 | met | schematic | tgate |
+| bias start-up to 2% (us) | at most 10 | 1.91 | 2.00 | 1.90 | 8.0 us | schematic | startup |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met | RTL | logic |
+| setup and hold slack of the routed logic, slow and fast library corners (ns) | at least 0 | | | | 4.280, 0.341 slow; 4.586, 0.113 fast | routed | flow |
+| routing violations | 0 | 0 | | | met | routed | flow |
+| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.037 | 0.073 | 0.024 | 4.9 mV | extracted | reset |
+| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row) | -0.33 | -0.30 | -0.23 | 0.67 mV | extracted | trim_filter |
+| OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | 0.90 | -0.27 | 0.27 | 0.10 mV | extracted | trim |
+| OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row) | 0.58 | 0.20 | 0.49 | 0.42 mV | extracted | trim |
+| trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 18.25 to 26.33 | | | 2.25 mV | schematic | trimdac |
+| trim step across codes 15, 31 and 47, 20 seeds at tt (LSB) | 0.5 to 1.5 (own rows) | 0.83 to 1.07, 0.61 to 1.17, 0.83 to 1.07 | | | 0.11 LSB | schematic | trimdac |
+| filter output offset, ring and whole-filter trim, printed (mV) | | -4.10, -4.98 | -2.93, -4.11 | -3.79, -5.66 | | extracted | ring, trim_filter |
+| comparator offset, sigma of 20 seeds, printed (mV) | | 2.21 | | | | schematic | strongarm_offset |
+| integ2 DRC, LVS | 0 errors, match | | | | 0 errors, 356 devices and 30 ports match | layout | signoff/integ2.toml |
+
+offset_trimmed misses because seeds 12 at -40 C, 14 at 27 C and 7 at 85 C stop in ngspice with "timestep too small" (design notes, Simulator stops). The noise estimate misses at ff_hot (design notes, Noise). The filter's output offset moved from about +0.2 to -3 to -5.7 mV with the wider OTA1 of this release, while OTA2's trimmed input offset did not move. Its cause is not traced yet (design notes, Noise).
+
+![ring after release at the three corners](ring.png)
+
+![32 kHz tone at tt](tone_tt.png)
+
+## Model
+
+The model (model/biquad.py) is the filter's pair of difference equations, one sample a clock period, written as charge conservation on each integrator's virtual ground:
+
+    phi1:  CB (x2' - V2') + C2 x2' + C2 V1  = CB (x2 - V2) + C2 n_c2
+    phi2:  CA (x1' - V1') + (Cin + Cd + C3) x1'
+                        = CA (x1 - V1) - Cin (vin + n_cin) + Cd (V1 - n_cd) + C3 (V2' - n_c3)
+
+The capacitor units come from scripts/capunits.py, which also types out the arrays. x1 and x2 are the virtual-ground voltages that each OTA needs for its output, taken from its static transfer. The model bench finds that transfer for both OTAs at the corner by a dc sweep of each OTA with its loads in its integrating configuration, with the output walked across +-0.45 V differential by slow servos (model/ota_transfer.sp). Beyond the swept range an OTA saturates. Q and f0 come from the model's ring after a 50 mV input step, and THD from a 32-period coherent record at 0.6 Vpp differential output, harmonics 2 to 5. The model bench also runs a 32-sample transistor ring of the whole filter with integ2 extracted, whose f0 is the reference of f0_error_pct.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Q | 4.019 | 4.019 | 4.018 |
+| f0 (kHz) | 31.994 | 31.994 | 31.993 |
+| f0 of the model's 32-sample transistor ring (kHz) | 32.188 | 32.117 | 32.156 |
+| f0 error (%) | -0.60 | -0.38 | -0.51 |
+| THD at 0.6 Vpp (dBc) | -113.9 | -112.3 | -109.8 |
+| OTA1, OTA2 gain at zero output, from the dc sweep (dB) | 80.7, 79.6 | 81.1, 81.3 | 79.2, 77.6 |
+
+The 32-sample transistor ring is the start of the ring bench's own record (the same deck, the same largest step), and its f0 lies within 0.06% of the 250-sample ring at every corner (32.188 against 32.170, 32.117 against 32.112, 32.156 against 32.144 kHz). It takes 357 to 382 s of ngspice time and 59000 timepoints a corner, against about 2000 s and 306000 for the ring bench.
+
+The model carries only the OTAs' static transfer as a nonlinearity, so its THD is far below the transistors'. The tone bench at tt gives -99 dBc with the filter's own ring fitted out, which is the switches' and settling's share as well.
+
+![frequency response](response.png)
+
+![distortion against output amplitude](distortion.png)
+
+## Noise estimate
+
+ngspice has no periodic noise analysis, so the input-referred noise is an estimate. For each clock phase, ngspice .noise on that phase's equivalent circuit (benches/noise_phase1.sp, noise_phase2.sp: integ1 and the extracted integ2 with their switches held on or off at dc, both OTAs in their phase configuration, the kit's capacitors) gives the mean square held on each sampling capacitor at the end of the phase, integrated from 10 kHz to 100 GHz. These drive the difference equations as white discrete sources, and an 8192-sample record (seed 1) gives the output PSD, which is divided by the filter's response and averaged over the five bins within 4 kHz of 32 kHz. OTA flicker noise at 32 kHz is added as a continuous term. The method follows M. Rashtian, A. M. A. Hemmatyar and O. Hashemipour, "A new simple method for analysing of thermal noise in switched-capacitor filters", International Journal of Electronics, 2012, Section 2, with the difference equations derived from charge conservation (Section 3's Equation (3) is printed with C1/(C1+C2) as the coefficient of the previous output, where charge conservation gives C2/(C1+C2)).
+
+| source | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cin, end of phi1 (uV^2) | 4044 | 3220 | 4755 |
+| Cd, end of phi1 (uV^2) | 25283 | 15020 | 33901 |
+| C3, end of phi1 (uV^2) | 21120 | 8554 | 29603 |
+| CA, end of phi2 (uV^2) | 1210 | 575 | 1807 |
+| C2, end of phi2 (uV^2) | 4710 | 3306 | 6014 |
+| CB, end of phi1 (uV^2) | 1359 | 752 | 2024 |
+| OTA1 and OTA2 flicker at 32 kHz, input-referred (nV/rtHz) | 36, 27 | 33, 24 | 39, 29 |
+| input-referred at 32 kHz, record (nV/rtHz) | 486 | 353 | 583 |
+| input-referred at 32 kHz, closed form (nV/rtHz) | 477 | 342 | 573 |
+
+The record scatters by about 5% (one standard deviation over seeds) about the closed form of the same sources, which the bench prints beside it. The noise held on CA at the end of phi2 and on CB at the end of phi1 dominates, and both come mostly from the OTAs over their closed-loop bandwidth. The estimate misses the 500 nV/rtHz limit at ff_hot (design notes, Noise).
+
+![noise estimate](noise.png)
+
+## Calibration logic layout
+
+The calibration logic (rtl/cal.sv) is placed and routed by the stock OpenROAD flow of the IHP SG13G2 platform (scripts/flow.sh, `make flow`) with the settings in flow/config.mk and the constraints in flow/constraint.sdc. The clock is 1.024 MHz. Every output must settle within 5 ns of the clock edge at the registers, and en, ready and cmp are bounded to 10 ns from pin to register, because they have no phase relation to clk. The routed block is timed after extraction at the slow library corner (1.08 V, 125 C) and at the fast one (1.32 V, -40 C), one corner at a time, with a 5% early and late derate on cells and nets. It holds 111 cells, 23 of them flip-flops, on a die of 117.8 um by 117.8 um. The flow's own DRC deck was not run in the bench. Run once by hand it reports 15 density errors of the whole die, which fill would address and which no row judges.
+
 ## Blocks
 
 | block | file | content |
@@ -43,7 +159,7 @@ The transistor cell `pritone` (cells/pritone.spice) holds the analog part. The c
 | bias | cells/bias.spice | constant-gm reference with start-up, 10 uA outputs, VCMO and VCMI ladder, ready |
 | nocgen | cells/nocgen.spice | non-overlapping phases with early phases, gated comparator clock |
 | tgate | cells/tgate.spice | transmission gate, 10 um devices at L = 0.13 um by default |
-| ota | cells/ota.spice | two-stage Miller OTA with cascoded NMOS outputs and switched-capacitor CMFB on the tail |
+| ota | cells/ota.spice | two-stage Miller OTA with cascoded NMOS outputs and switched-capacitor CMFB on the tail; OTA2 at 5 uA a side and 2 pF, OTA1 at 15 uA a side and 6 pF (sizes set in cells/integ1.spice) |
 | trimdac | cells/trimdac.spice | 63 unit PMOS sources and a half unit, steered per bit to the OTA2 first stage |
 | strongarm | cells/strongarm.spice | PMOS-input StrongARM latch with SR latch |
 | integ1, integ2 | cells/integ1.spice, cells/integ2.spice | the two integrators with their switches, reset and calibration switches |
@@ -62,6 +178,8 @@ With ideal ratios these give 31.997 kHz and a Q of 4.02.
 
 ## Layout of integ2
 
-integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 227.5 um by 528.4 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. The comparator's drain and decision nodes are routed as matched pairs between ground shields, because a wiring difference of a few femtofarads there gives the comparator an offset of millivolts (1.3 fF between the decision nodes gave -1.37 mV in the strongarm_offset deck at tt, schematic comparator with the capacitance added, 2026-12-25). Each device row has substrate or well ties at both ends and at least every 32 um.
+integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 228.1 um by 528.4 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. The comparator's drain and decision nodes are routed as matched pairs between ground shields, because a wiring difference of a few femtofarads there gives the comparator an offset of millivolts (1.3 fF between the decision nodes gave -1.37 mV in the strongarm_offset deck at tt, schematic comparator with the capacitance added, 2026-12-25). Each device row has substrate or well ties at both ends and at least every 32 um. The supply trunks are still 0.2 um wide, and several clock lines couple to one side of the C2 plates and of OTA2's outputs only. Both are to be redrawn.
 
 ![integ2 layout](integ2_layout.png)
+
+The plots are drawn by scripts/plots.py from the run folders of the .ci/run named above (waveforms, the model's transfer records and the noise bench's printed sources).
