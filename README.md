@@ -56,7 +56,7 @@ integ2 is drawn and extracted; every bench that holds it simulates its extracted
 
 The kit's KLayout deck passes two wide lines that are closer than the wide-line rules allow, because it tests a wide line against all metal, where the coincident edges of a wide pair hide each other. scripts/rules.py also tests wide lines among themselves and covers this case, which the C2/CB array's Metal5 plates broke 132 times at their first pitch of 14.5 um.
 
-OTA1 runs at three times the pair current of OTA2 with 6 pF of Miller capacitance, because the per-phase noise estimate showed the noise that CA holds at the end of phi2 to come mostly from OTA1. This lowered the estimate at ff_hot from 666 to 573 nV/rtHz (closed form of the per-phase sources), and raised the supply current from 218 to 262 uA. It also moved the filter's output offset from about +0.2 mV to -3 to -5.7 mV, while OTA2's trimmed input offset did not move. The cause is not traced yet (doc/design_notes.md, Noise). A larger Miller capacitor on OTA2 lowered the estimate further, to 530 nV/rtHz at ff_hot, but slowed OTA2 so far that the trim on a 50 us ramp at ss_cold missed (4.96 mV in the .ci/run of commit e60318e), so it was taken back.
+OTA1 runs at three times the pair current of OTA2 with 6 pF of Miller capacitance, because the per-phase noise estimate showed the noise that CA holds at the end of phi2 to come mostly from OTA1. This lowered the estimate at ff_hot from 666 to 573 nV/rtHz (closed form of the per-phase sources), and raised the supply current from 218 to 262 uA. It also moved the filter's output offset from about +0.2 mV to -3 to -5.7 mV, while OTA2's trimmed input offset did not move: V1's common mode sits 143 mV above VCMO with the wider OTA1 (8 mV before, whole-filter trim at tt), and the drawn integ2 turns V1's common mode into a differential offset through its unequal C2 plate couplings. Why OTA1's common mode moved is not traced yet (doc/design_notes.md, Noise). A larger Miller capacitor on OTA2 lowered the estimate further, to 530 nV/rtHz at ff_hot, but slowed OTA2 so far that the trim on a 50 us ramp at ss_cold missed (4.96 mV in the .ci/run of commit e60318e), so it was taken back.
 
 The whole `.ci/run` took 51 minutes of wall time (3032 s) on 8 cores. Its 137 deck runs add up to 18403 s of ngspice time (scripts/runcost.py, elapsed time of each single-threaded run while the two configurations shared the cores): 6131 s for the three rings, 1278 s for the tone, 8186 s for the 69 trim runs, 510 s for the three whole-filter trim runs and 1052 s for integ2_trim. runcost.py reads the run.log of deck benches only, so the command benches are not in that sum: the model bench's three 32-sample rings took 357 to 382 s each, its fault run 312 to 313 s a ring where the ring could be fitted, and the noise bench 20 to 26 s a corner (their printed figures), about 2100 s in all. The `.ci/run` of commit e60318e (OTA2 at 3 pF and the model's ring at 64 samples) took 66 minutes (3983 s) and ended SIGNOFF FAIL on the 50 us ramp trim at ss_cold. The one of commit 7e4a2f9, before the model, the noise bench and the flow, took 37 minutes (2234 s).
 

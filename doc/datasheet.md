@@ -95,7 +95,7 @@ Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors 
 | comparator offset, sigma of 20 seeds, printed (mV) | | 2.21 | | | | schematic | strongarm_offset |
 | integ2 DRC, LVS | 0 errors, match | | | | 0 errors, 356 devices and 30 ports match | layout | signoff/integ2.toml |
 
-offset_trimmed misses because seeds 12 at -40 C, 14 at 27 C and 7 at 85 C stop in ngspice with "timestep too small" (design notes, Simulator stops). The noise estimate misses at ff_hot (design notes, Noise). The filter's output offset moved from about +0.2 to -3 to -5.7 mV with the wider OTA1 of this release, while OTA2's trimmed input offset did not move. Its cause is not traced yet (design notes, Noise).
+offset_trimmed misses because seeds 12 at -40 C, 14 at 27 C and 7 at 85 C stop in ngspice with "timestep too small" (design notes, Simulator stops). The noise estimate misses at ff_hot (design notes, Noise). The filter's output offset moved from about +0.2 to -3 to -5.7 mV with the wider OTA1 of this release, while OTA2's trimmed input offset did not move. V1's common mode sits 143 mV above vcm with it (8 mV before, whole-filter trim at tt), and the drawn integ2 turns that into a differential offset through unequal C2 plate couplings. Why OTA1's common mode moved is not traced yet (design notes, Noise).
 
 ![ring after release at the three corners](ring.png)
 
