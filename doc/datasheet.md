@@ -122,7 +122,7 @@ The capacitor units come from scripts/capunits.py, which also types out the arra
 
 The 32-sample transistor ring is the start of the ring bench's own record (the same deck, the same largest step), and its f0 lies within 0.06% of the 250-sample ring at every corner (32.188 against 32.170, 32.117 against 32.112, 32.156 against 32.144 kHz). It takes 357 to 382 s of ngspice time and 59000 timepoints a corner, against about 2000 s and 306000 for the ring bench.
 
-The model carries only the OTAs' static transfer as a nonlinearity, so its THD is far below the transistors'. The tone bench at tt gives -99 dBc with the filter's own ring fitted out, which is the switches' and settling's share as well.
+The model carries only the OTAs' static transfer as a nonlinearity, so its THD is far below the transistors'. The transfer is taken with each OTA's output common mode held at VCMO by the sweep's servo, while in the filter OTA1's common mode sits 143 mV higher at tt (Characteristics), which the model does not carry. The tone bench at tt gives -99 dBc with the filter's own ring fitted out, which is the switches' and settling's share as well.
 
 ![frequency response](response.png)
 
