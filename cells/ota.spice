@@ -1,5 +1,5 @@
 .subckt ota inp inn outp outn o1p o1n cmfb ibias vcmo phi1 phi1b phi2 phi2b avdd vss
-+ pairw=50u loadw=32u tailw=10u millerside=36.5u nulll=46u
++ pairw=50u loadw=32u tailw=10u millerside=36.5u nulll=46u loadng=4 tailng=2
 * the kit computes junction areas when as=0, so as/ad/ps/pd are left out
 
 * bias
@@ -19,9 +19,9 @@ xcascres cascodefoot vss vss rhigh w=0.5u l=26u b=0
 
 * tail
 * fixed half: 5 uA
-xtailfixed tail ibias avdd avdd sg13_lv_pmos w={tailw} l=2u ng=2
+xtailfixed tail ibias avdd avdd sg13_lv_pmos w={tailw} l=2u ng={tailng}
 * cmfb half: 5 uA when cmfb equals cmref
-xtailcm tail tailgate avdd avdd sg13_lv_pmos w={tailw} l=2u ng=2
+xtailcm tail tailgate avdd avdd sg13_lv_pmos w={tailw} l=2u ng={tailng}
 xtaildiode tailgate tailgate avdd avdd sg13_lv_pmos w=5u l=2u ng=1
 * long and narrow: low gm keeps the common-mode loop well inside the differential one
 xcmdevice tailgate cmfb vss vss sg13_lv_nmos w=1u l=4u ng=1
@@ -33,8 +33,8 @@ xpairn o1n inn tail tail sg13_lv_pmos w={pairw} l=1u ng=10
 
 * first-stage loads
 * long channel for output resistance, 5 uA each
-xloadp o1p loadgate vss vss sg13_lv_nmos w={loadw} l=8u ng=4
-xloadn o1n loadgate vss vss sg13_lv_nmos w={loadw} l=8u ng=4
+xloadp o1p loadgate vss vss sg13_lv_nmos w={loadw} l=8u ng={loadng}
+xloadn o1n loadgate vss vss sg13_lv_nmos w={loadw} l=8u ng={loadng}
 
 * output stage
 * 25 uA: gm near 500 uS puts the second pole near the loop crossover with 7.3 pF
