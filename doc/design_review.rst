@@ -126,7 +126,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - minor
      - The model bench's own transistor ring reruns at every corner under the model fault.
      - The model bench's ring is the start of the ring bench's record, 32 samples after done (model/ring_short.sp, 53 us against 266 us, the same largest step).
-     - .ci/run of commit f6ce128: f0 of the 32-sample ring 32.188, 32.117 and 32.156 kHz against 32.170, 32.112 and 32.144 kHz from the 250-sample ring at tt, ss_cold and ff_hot (+0.05, +0.02 and +0.04%), integ2 extracted. The short ring takes 357 to 382 s of ngspice time, 59000 timepoints and 190000 iterations a corner, against 2022 s, 306000 and 978000 for the ring bench at tt. With 64 samples (.ci/run of commit e60318e) it took 610 s.
+     - .ci/run of commit 2f46c20: f0 of the 32-sample ring 32.070, 32.037 and 32.073 kHz against 32.068, 32.040 and 32.072 kHz from the 250-sample ring at tt, ss_cold and ff_hot (+0.005, -0.010 and +0.005%), integ2 extracted. The short ring takes 348 to 367 s of ngspice time, 59000 timepoints and 190000 iterations a corner, against 2047 s, 303000 and 970000 for the ring bench at tt. With 64 samples (.ci/run of commit e60318e) it took 610 s.
    * - RV9
      - minor
      - The stored text of the reference article's first-order low-pass difference equation prints C1/(C1+C2) as the coefficient of the previous output, where charge conservation gives C2/(C1+C2).

@@ -121,9 +121,9 @@ The per-phase estimate (noise bench, integ2 extracted, OTAs and switches of the 
 2. As 1, with OTA2 at 3 pF and half its nulling resistor: 545 and 532. The noise held on CB and C3 fell by 30%.
 3. OTA1 at three times its pair current and 6 pF with a third of its nulling resistor: 516 and 503, the best figure, but OTA1's phase margin at ff_hot fell to 55 deg against 60 (ota_ac), because the zero moved up to 13 MHz. With the resistor at 5.3 kohm, which keeps the zero near 8 MHz, the margin is 65.6 deg and the estimate 530 and 516 (444 and 330 at tt and ss_cold).
 
-The .ci/run of attempt 3 (commit e60318e, 66 minutes) then missed offset_trimmed_slow_ramp at ss_cold, a row met before: 4.96 mV with code 48 against 39 on the 2 us ramp. OTA2's slower loop (5.5 MHz at ff_hot, 8 MHz at ss_cold, against 8.9 and 22.4) lowers its open-loop gain at the strobe, and on a 50 us ramp the first bits are decided while avdd is still low. OTA2 is therefore back at 2 pF and 12 kohm, and only OTA1 keeps the larger sizes: 486, 353 and 583 nV/rtHz at tt, ss_cold and ff_hot (closed form 477, 342 and 573). The row misses at ff_hot, and the 50 us ramp at ss_cold trims to -0.27 mV again (`signoff sim signoff/pritone.toml trim --corner ss_cold --at ramp=5e-5`).
+The .ci/run of attempt 3 (commit e60318e, 66 minutes) then missed offset_trimmed_slow_ramp at ss_cold, a row met before: 4.96 mV with code 48 against 39 on the 2 us ramp. OTA2's slower loop (5.5 MHz at ff_hot, 8 MHz at ss_cold, against 8.9 and 22.4) lowers its open-loop gain at the strobe, and on a 50 us ramp the first bits are decided while avdd is still low. OTA2 is therefore back at 2 pF and 12 kohm, and only OTA1 keeps the larger sizes: 489, 356 and 585 nV/rtHz at tt, ss_cold and ff_hot (closed form 479, 344 and 575; .ci/run of commit 2f46c20, with OTA1's fingers as in the next paragraph). The row misses at ff_hot, and the 50 us ramp at ss_cold trims to -0.27 mV again (`signoff sim signoff/pritone.toml trim --corner ss_cold --at ramp=5e-5`).
 
-The larger OTA1 also moved the filter's output offset, a printed figure with no limit: the whole-filter trim at tt (trim_filter, integ2 extracted, 2026-12-25) reads +0.18 mV with the first OTA1, -4.98 mV with OTA1 at three times its pair, load and tail widths and the first 2 pF and 12 kohm, and -4.98 mV with the 6 pF and 5.3 kohm kept. So the shift comes with the wider input pair, loads and tail, not with the compensation. OTA2's input offset after trim is the same in all three (-0.33 mV, code 38). The path is V1's common mode. Copies of that run with (V(outp) + V(outn))/2 - V(vcm) saved, read just before each clock fall after done, give +8 mV with the first OTA1 and +143 mV with the wider one, while V2's common mode stays at -8 mV. The drawn C2 plates couple unequally to the bottom plates, so that each millivolt of V1 common-mode error becomes about -33 uV of differential offset (design review, RW10), and 135 mV more gives -4.5 mV, as seen. The shift comes with the wider tail and loads, not the pair: with only the pair three times wider V1's common mode sits +7.7 mV from VCMO and the output offset reads +0.20 mV, and with only the tail and loads three times wider +144 mV and -5.01 mV (same copies). Why is not traced: the tail, the loads and the CMFB's mirror keep the current ratios of the first OTA1, and ota_ac holds the common mode by a servo, so no bench reads it. Both the common-mode error and the unequal plate couplings stay open, with the redraw of integ2.
+The larger OTA1 also moved the filter's output offset, a printed figure with no limit: the whole-filter trim at tt (trim_filter, integ2 extracted, 2026-12-25) reads +0.18 mV with the first OTA1, -4.98 mV with OTA1 at three times its pair, load and tail widths and the first 2 pF and 12 kohm, and -4.98 mV with the 6 pF and 5.3 kohm kept. So the shift comes with the wider input pair, loads and tail, not with the compensation. OTA2's input offset after trim is the same in all three (-0.33 mV, code 38). The path is V1's common mode. Copies of that run with (V(outp) + V(outn))/2 - V(vcm) saved, read just before each clock fall after done, give +8 mV with the first OTA1 and +143 mV with the wider one, while V2's common mode stays at -8 mV. The drawn C2 plates couple unequally to the bottom plates, so that each millivolt of V1 common-mode error becomes about -33 uV of differential offset (design review, RW10), and 135 mV more gives -4.5 mV, as seen. The shift comes with the wider tail and loads, not the pair: with only the pair three times wider V1's common mode sits +7.7 mV from VCMO and the output offset reads +0.20 mV, and with only the tail and loads three times wider +144 mV and -5.01 mV (same copies). The cause was the finger width. The wider tail and loads kept their finger counts, so their fingers were three times as wide as those of the diodes that they mirror (15 against 5 um in the tail, 24 against 8 um in the loads), and the kit's model gives a narrow and a wide finger different currents at the same gate voltage. The CMFB then had to move the output common mode to balance the first stage. With the finger counts scaled as well (6 and 12 fingers), V1's common mode is +8.5 mV from VCMO and the output offset +0.17 mV (same copies). ota_ac holds each OTA's common mode by a servo, so no bench read it; the whole-filter trim and ring benches print the output offset it moved. The unequal plate couplings that turn V1's common mode into a differential offset stay open with the redraw of integ2.
 
 What is left is mostly OTA2's pair and nulling resistors in phi1. A lower OTA2 noise without a slower OTA2 needs more pair current, and the trim step referred to OTA2's input falls with its transconductance, so the trim DAC's unit current must grow with it. That belongs with the redraw of integ2.
 
