@@ -60,7 +60,7 @@ OTA1 runs at three times the pair current of OTA2 with 6 pF of Miller capacitanc
 
 The whole `.ci/run` took 51 minutes of wall time (3041 s) on 8 cores. Its 137 deck runs add up to 18588 s of ngspice time (scripts/runcost.py, elapsed time of each single-threaded run while the two configurations shared the cores): 6297 s for the three rings, 1301 s for the tone, 8204 s for the 69 trim runs, 476 s for the three whole-filter trim runs and 1065 s for integ2_trim. runcost.py reads the run.log of deck benches only, so the command benches are not in that sum: the model bench's three 32-sample rings took 348 to 367 s each, its fault run about 310 s a ring where the ring could be fitted, and the noise bench 20 to 26 s a corner (their printed figures), about 2000 s in all. The `.ci/run` of commit 7e4a2f9, before the model, the noise bench and the flow, took 37 minutes (2234 s).
 
-Not met, and so on the pending list: the noise estimate at ff_hot (three recorded attempts in doc/design_notes.md, Noise) and offset_trimmed, because three of its 60 runs stop in ngspice: the kit's compiled PSP model has no Newton limiting, and ngspice retries a diverged step from its diverged iterate (doc/design_notes.md, Simulator stops). The balanced redraw of integ2 (integ2_redraw) is not built. The layout fault (a Metal1 gate pad under the minimum area) is caught by drc. The circuit faults are a nulling resistor drawn ten times wide, caught by OTA1's phase margin, and first-stage loads at a tenth of their length, caught by the model's Q (0.17 at tt), and the logic fault is a clear raised only once, caught by the self-checking bench.
+Not met, and so on the pending list: the noise estimate at ff_hot (three recorded attempts in doc/design_notes.md, Noise) and offset_trimmed, because three of its 60 runs stop in ngspice: the kit's compiled PSP model has no Newton limiting, and ngspice retries a diverged step from its diverged iterate (doc/design_notes.md, Simulator stops). The balanced redraw of integ2 (integ2_redraw) is not built. The layout fault (a Metal1 gate pad under the minimum area) is caught by drc. The circuit faults are a nulling resistor drawn ten times wide, caught by OTA1's phase margin, and first-stage loads at a tenth of their length, caught by the model's Q (3.48 at tt and 0.44 at ff_hot in that run), and the logic fault is a clear raised only once, caught by the self-checking bench.
 
 ![32 kHz tone at tt](doc/tone_tt.png)
 ![ring after release at the three corners](doc/ring.png)
