@@ -29,7 +29,11 @@ AMPLITUDE_ROUNDS = 3
 
 def transfers(folder):
     spice.run("model/ota_transfer.sp", folder, "transfer")
-    path = folder / "transfer.txt"
+    return read_transfers(folder / "transfer.txt")
+
+
+def read_transfers(path):
+    """OTA1 and OTA2 transfers from the dc sweep's wrdata record."""
     if not path.is_file():
         raise spice.SpiceError(f"no transfer record {path}")
     data = np.loadtxt(path, ndmin=2)

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import noise  # noqa: E402
+import spice  # noqa: E402
 from biquad import NOISE_SOURCES, Biquad  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -63,9 +64,8 @@ def run(deck, directory):
     if result.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit code {result.returncode}"
         raise BenchError(f"{deck.name}: {detail.strip()} (log {log})")
-    iterations = re.findall(r"Total iterations = (\d+)", text)
-    seconds = re.findall(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", text)
-    return int(iterations[-1]) if iterations else 0, float(seconds[-1]) if seconds else 0.0
+    cost = spice.rusage(text)
+    return int(cost.get("iterations", 0)), cost.get("seconds", 0.0)
 
 
 def nodesets(dump):

@@ -54,8 +54,7 @@ def ring_plot(folders, out):
 
 
 def corner_model(folder):
-    data = np.loadtxt(folder / "transfer.txt", ndmin=2)
-    return biquad.Biquad(biquad.Transfer(data[:, 1], data[:, 3]), biquad.Transfer(data[:, 5], data[:, 7]))
+    return biquad.Biquad(*model_bench.read_transfers(folder / "transfer.txt"))
 
 
 def response_plot(model_folder, tone_folder, out):
