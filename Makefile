@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 CAL_RTL := rtl/cal.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim caps layout extracted rules logic reset test check tone crossings review flow
+.PHONY: all cosim caps layout extracted couplings rules logic reset test check tone crossings review flow
 
 all: cosim caps layout extracted
 
@@ -28,7 +28,8 @@ layout: build/gds/integ2.gds
 build/gds/integ2.gds doc/integ2_layout.png &: scripts/layout_integ2.py cells/integ2.spice cells/ota.spice cells/trimdac.spice cells/strongarm.spice cells/tgate.spice cells/capa2.spice
 	$(PYTHON) scripts/layout_integ2.py build/gds/integ2.gds doc/integ2_layout.png
 
-# magic's extraction, then the netlist that the benches simulate: fingers merged, dummies and sub-0.5 fF wiring dropped.
+# magic's extraction, then the netlist that the benches simulate: fingers merged with each net's junctions kept,
+# dummies dropped, and sub-0.5 fF wiring dropped unless it couples a clock or logic net into a sensitive one.
 # ota2's pair keeps its schematic path, so that the trim benches plant their offset on it by delvto
 extracted: build/extracted/integ2_sim.spice
 
@@ -36,6 +37,11 @@ build/extracted/integ2_sim.spice: build/gds/integ2.gds scripts/simnetlist.py
 	$(SIGNOFF) extract benches/extract.toml integ2
 	$(PYTHON) scripts/simnetlist.py build/extracted/integ2.spice $@ \
 	  --name xota.xpairp=o1p,wgp --name xota.xpairn=o1n,wgn
+
+# clock, logic and c2 bottom-plate couplings into integ2's sensitive nets, p side against n side
+# fails while any pair differs by more than 0.05 fF
+couplings: extracted
+	$(PYTHON) scripts/couplings.py build/extracted/integ2.spice
 
 # latch-up tie distance and wide-line spacing, measured apart from the kit's deck
 rules: layout
@@ -77,7 +83,7 @@ tone: all
 	$(SIGNOFF) sim signoff/pritone.toml tone --corner tt
 
 # both configurations run side by side; each log is printed whole once both have ended
-check: all test rules
+check: all test rules couplings
 	@mkdir -p build/check; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \

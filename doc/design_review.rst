@@ -156,7 +156,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - One-sided clock couplings into integ2's high-impedance nets (p1eg into c2tp 0.856 fF against 0.046 fF into c2tn, clrp1 into wgn 20.4 fF against 0.07 fF).
      - Not built yet: integ2 is to be redrawn balanced.
-     - Pending (integ2_redraw).
+     - scripts/couplings.py (``make couplings``, run by ``make check``) lists every clock and logic coupling into the sensitive nets beside its p/n twin and fails while a pair differs by more than 0.05 fF. Layout of commit 26adbd2: 55 of 252 pairs over, p1eg into c2tp 0.856 against 0.046 fF into c2tn. Pending (integ2_redraw).
    * - RW3
      - serious
      - The C2/CB units' Metal5 plates were 0.44 um apart over 14 um against 0.6 um between two wide lines (132 violations), passed by the kit's deck and by scripts/rules.py, both of which test a wide line against all metal. The LU.b check grew ties as octagons.
@@ -170,8 +170,8 @@ The plan was reviewed before design by reading and hand calculation, against the
    * - RW5
      - serious
      - scripts/simnetlist.py drops every wiring capacitor under 0.5 fF, clock couplings too, and merging fingers moves junction area between nets.
-     - Not built yet, apart from the instance names of OTA2's pair (RW8).
-     - Pending (integ2_redraw).
+     - Couplings from integ2's clock and logic nets (its logic ports and the gates that they drive) into o1, wg, c2t, c2b, v2, OTA2's cmref and the comparator's front end are kept at any size, as are C2's bottom-plate couplings onto its top plates. Merged devices carry the junction area and perimeter that Magic extracted on each net, summed per net because fingers swap drain and source. OTA2's pair keeps its instance names (RW8).
+     - The script prints each net's wiring, junction area and perimeter against Magic's and fails if a junction moves by more than 0.1%: none moves (v2p +19.5%, vcmo +36%, c2bp and c2bn -22% before). 1073 of 3010 wiring capacitors kept, 484 of them under 0.5 fF. pytest: a merge across swapped drain and source, a 0.1 fF clock coupling kept and a quiet one dropped, garbled and missing input. integ2_trim at tt: span 21.915 against 21.916 mV, 148848 against 149438 iterations. The 60 trim seeds on the mended netlist are not run yet (pending, integ2_redraw).
    * - RW6
      - serious
      - Trim seeds stop with 'timestep too small' in the supply ramp at -40 C (seed 15 in the review's repeat, seed 2 of an eight-seed set with xtrtol = 7 at 0.621121 us).
@@ -196,7 +196,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - Phase lines couple into OTA2's CMFB (cmref 29.5 fF to phi1) and unequally into the C2 plates.
      - Not built yet.
-     - Pending (integ2_redraw).
+     - scripts/couplings.py counts C2's bottom plates as aggressors onto its top plates. Layout of commit 26adbd2: c2bp to c2tn 90.3 fF against c2bn to c2tp 16.0 fF (worst_pair_ff = 74.264), and phi1 to cmref 29.6 fF, which has no twin. Pending (integ2_redraw).
    * - RW11
      - minor
      - The clock generator's poly resistors were suspected for the stops.

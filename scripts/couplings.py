@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Couplings of integ2's clock and logic nets into its sensitive nets, p side against n side.
+
+Reads Magic's extraction, not the simulation netlist, so that no coupling is
+missing for being small. The nets are those of scripts/simnetlist.py. A coupling
+is paired with its twin, found by swapping p and n in the aggressor and the victim
+where the net has a twin of that name. A twin that Magic did not extract counts
+as 0 fF.
+"""
+import argparse
+import re
+import sys
+
+import simnetlist
+
+# largest p/n difference of a pair
+BOUND = 0.05e-15
+
+
+def swapped(net):
+    """The net's name with the last p or n of its leaf swapped, and that letter."""
+    prefix, _, leaf = net.rpartition("_")
+    match = re.fullmatch(r"(.*)([pn])([^pn]*)", leaf)
+    if not match:
+        return None, None
+    head, side, tail = match.groups()
+    return (prefix + "_" if prefix else "") + head + ("n" if side == "p" else "p") + tail, side
+
+
+def twin(net, nets):
+    other, _ = swapped(net)
+    return other if other in nets else None
+
+
+def couplings(path):
+    _, body, _, ports = simnetlist.split(path)
+    capacitors, transistors, _ = simnetlist.elements(body)
+    switching = simnetlist.switching(ports, transistors)
+
+    wiring = {}
+    nets = set()
+    for _, one, other, value, _ in capacitors:
+        nets.update((one, other))
+        if one != other:
+            key = frozenset((one, other))
+            wiring[key] = wiring.get(key, 0.0) + value
+    for _, terminals, _, _ in transistors:
+        nets.update(terminals)
+
+    found = []
+    for key, value in wiring.items():
+        one, other = sorted(key)
+        for aggressor, victim in ((one, other), (other, one)):
+            if simnetlist.watched(aggressor, victim, switching):
+                found.append((aggressor, victim, value))
+    return found, wiring, nets
+
+
+def pairs(found, wiring, nets):
+    seen = set()
+    paired, single = [], []
+    for aggressor, victim, value in found:
+        if (aggressor, victim) in seen:
+            continue
+        mate = (twin(aggressor, nets) or aggressor, twin(victim, nets) or victim)
+        if mate == (aggressor, victim):
+            single.append((aggressor, victim, value))
+            continue
+        seen.update(((aggressor, victim), mate))
+        other = wiring.get(frozenset(mate), 0.0)
+        sides = [(aggressor, victim, value), (*mate, other)]
+        # the p side goes first: by the victim, or by the aggressor where the victim has no twin
+        named = 1 if mate[1] != victim else 0
+        sides.sort(key=lambda side: swapped(side[named])[1] != "p")
+        paired.append((sides[0], sides[1], abs(value - other)))
+    paired.sort(key=lambda pair: -pair[2])
+    single.sort(key=lambda one: -one[2])
+    return paired, single
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("extraction", help="magic's netlist, build/extracted/integ2.spice")
+    args = parser.parse_args(argv)
+    try:
+        found, wiring, nets = couplings(args.extraction)
+        paired, single = pairs(found, wiring, nets)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"couplings: {error}", file=sys.stderr)
+        return 2
+    if not paired:
+        print("couplings: no coupling of a p/n pair found", file=sys.stderr)
+        return 2
+
+    print(f"{'aggressor':<14} {'victim':<16} {'fF':>8}   {'aggressor':<14} {'victim':<16} {'fF':>8} {'difference':>10}")
+    for (aggressor, victim, value), (mate, mate_victim, other), difference in paired:
+        flag = "  over" if difference > BOUND else ""
+        print(f"{aggressor:<14} {victim:<16} {value * 1e15:8.3f}   {mate:<14} {mate_victim:<16} "
+              f"{other * 1e15:8.3f} {difference * 1e15:10.3f}{flag}")
+    if single:
+        print("\ncouplings without a twin:")
+        for aggressor, victim, value in single:
+            print(f"{aggressor:<14} {victim:<16} {value * 1e15:8.3f}")
+
+    over = sum(1 for pair in paired if pair[2] > BOUND)
+    print(f"\nbound_ff = {BOUND * 1e15:g}")
+    print(f"pairs = {len(paired)}")
+    print(f"worst_pair_ff = {paired[0][2] * 1e15:.3f}")
+    print(f"pairs_over = {over}")
+    return 1 if over else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -82,6 +82,8 @@ Run the tests, which run `signoff run` whole on every configuration in signoff/ 
 
     make check
 
+Before those runs it runs scripts/rules.py and scripts/couplings.py. The latter lists every coupling of a clock or logic net of integ2 into its sensitive nets beside its p/n twin, and fails while a pair differs by more than 0.05 fF. It fails on the present layout (55 of 252 pairs, worst 74.3 fF between C2's crossed plates) until integ2 is redrawn balanced.
+
 Outside CI, `make crossings` runs the block benches at the crossing corners (doc/crossings.md), `make review` the design-review runs of integ1 settling and the OTA2 tail after done, and `make flow` the calibration logic through the OpenROAD flow into build/flow (the flow bench runs the same script).
 
 .ci/run installs what these need and runs `make check`.

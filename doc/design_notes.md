@@ -60,6 +60,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The span of the drawn integ2 read 27.7 mV extracted against 22.5 mV on the schematic at tt. The C2 top plates carry 0.37 and 0.41 pF of wiring, which switches between VCMI and the virtual ground with C2, so an offset moves 22% more charge than the same V1 does. The figure is referred to V1 and includes this. Not changed: the wiring is a channel-routed first cut.
 - With the extracted integ2 a whole-filter run took 2.8 times the CPU per Newton iteration of the schematic one (trim, tt, 1.08 V, -40 C: 94047 iterations in 1061 s against 117426 in 473 s, with about 11 and 7 runs sharing the 8 cores). The 3011 coupling capacitors make the matrix denser. KLU solves a 6 us copy of that run in 75 s of transient time against 114 s with the default solver, with the same timepoints, so every whole-filter deck and integ2_trim use it.
 - The benches simulate build/extracted/integ2_sim.spice, which scripts/simnetlist.py writes from Magic's extraction: parallel fingers of one width merged into one device with ng fingers, the 50 shorted dummy capacitors dropped, and the 2411 wiring capacitors under 0.5 fF (1.6% of the 9.71 pF) dropped. A 6 us trim copy took 45.9 s of transient time against 73.2 s, with 18212 against 18464 iterations. A first version merged the fingers into one wider device without ng. That lost the narrow-width behaviour of the 1 um DAC units: integ2_trim read 11.65 mV against 27.7 mV, and the trim runs ended far off (-56 mV on the slow ramp). With ng it reads 27.64 mV (integ2_trim at tt), and the trim at tt gives code 37 and -0.34 mV as the unmerged netlist did (code 37, -0.39 mV).
+- The first simulation netlist dropped clock couplings under 0.5 fF along with the rest, and its merged devices took the junction areas of their first finger's drain and source, which moved v2p's junction area by +19.5%, vcmo's by +36% and c2bp's and c2bn's by -22%. scripts/simnetlist.py now keeps every wiring capacitor from a switching net into a sensitive net at any size. The switching nets are integ2's clock and logic ports (phi1 to phi2eb, cmpclk, cmp, rst, clr, half, trim0 to trim5) and every net that a transistor gated by one of them ties to a rail or to another switching net, which gives the gate drivers, their stack nodes, the DAC's bit buffers and the comparator's clock inverter. The comparator's latch and output buffers are reached from cmp, as the gates of transistors that tie a switching net to a rail. The sensitive nets are o1, wg, c2t, c2b and v2 of both sides, OTA2's cmref, and the comparator's source, drain and decision nodes. C2's bottom plates count as aggressors onto its top plates. Junction area and perimeter are summed per net over the fingers, since a finger's drain and source can swap. On the extraction of commit 26adbd2 it keeps 1073 of the 3010 wiring capacitors (484 of them under 0.5 fF) and drops 123 of 9869 fF, and every net's junction area and perimeter equal Magic's. integ2_trim at tt reads a span of 21.915 mV against 21.916 mV with the first netlist, with 148848 against 149438 iterations and 232 against 217 s of transient time.
+- scripts/couplings.py lists the same couplings from Magic's extraction, each beside its p/n twin, and `make check` fails while a pair differs by more than 0.05 fF. On the extraction of commit 26adbd2, 55 of 252 pairs differ by more than that. The worst is C2's crossed plates (c2bp to c2tn 90.3 fF against c2bn to c2tp 16.0 fF, 74.3 fF apart), followed by p1g into c2bp and c2bn (28.9 against 1.9 fF) and the same-side plates (80.0 against 105.7 fF). phi1 into OTA2's cmref (29.6 fF) has no twin and is listed apart.
 - On the extracted integ2 the search ends about 1 LSB low at tt and 1.2 V: code 30 with no planted offset, where the untrimmed offset is +0.52 mV, leaving -0.63 mV, and code 37 with the planted 5 mV, leaving -0.42 mV (V1-referred). The schematic leaves -0.008 mV at code 38. At -40 C and 1.08 V seven seeds trimmed within 0.22 mV. The wiring of the two sides is not balanced (o1p 299 and o1n 276 fF, v2p 968 and v2n 1001 fF, c2tp 368 and c2tn 413 fF), which was the suspected cause; the next note tests it.
 - A routing with every p/n pair of integ2 on adjacent Metal3 tracks and Metal4 trunks of the same span between vss shields was drawn on 2026-12-24 in the working tree, checked there and then reverted: 0 DRC errors, LVS match, scripts/rules.py clean, `signoff run signoff/integ2.toml` SIGNOFF PASS. Each pair's extracted wiring then matched within 2.5%, and cmpclk coupled 0.05 fF into each of o1p and o1n, against 11.7 and 0 fF. With it the tt trim (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, extracted) found code 38, as the schematic does, against 37, but left +0.49 mV against -0.42 mV. The supply-move case left 2.15 mV against 1.72 mV and the 50 us ramp 2.43 against 2.19 mV. The routing cost 13% of area and 32% more wiring capacitance: the C2 top plates carry 0.51 pF each, the drawn span rose to 30.96 mV at tt, and o1p to o1n coupling rose from 80 to 169 fF, a differential load on OTA2's first stage that no bench of the extracted integ2 checks yet. It is not taken: it was not run over the 60 trim seeds, and it does not mend the supply-move or slow-ramp misses.
 - The search's bias came from the comparator. Its drain nodes carried 91.5 and 107.0 fF of extracted wiring, and in the strongarm_offset deck (tt, schematic comparator) that imbalance put the offset outside the deck's 16 mV range, while 1.3 fF between the decision nodes alone gave -1.37 mV. Divided by OTA2's open-loop gain at the strobe (30 to 48) this is several tenths of a millivolt at the input, about half an LSB. Checked on copies of the tt trim run (extracted integ2, planted 5 mV, 2026-12-25): with the comparator's internal wiring capacitors removed the search found code 38 and left +0.40 mV against code 37 and -0.34 mV. Removing every clock coupling into the p/n pairs (15 capacitors, 143 fF) left code 37, and so did shielding cmpclk from o1p (11.7 fF), so neither was the cause. scripts/layout_integ2.py now routes the comparator's drain and decision pairs as matched pairs between vss shields: drains 118.3 and 118.5 fF, decisions 92.0 and 91.4 fF, area +0.5% (120187 um2). `signoff run signoff/integ2.toml` passed with it (DRC, LVS, spans 27.68, 24.15 and 28.79 mV). Over the 60 trim seeds (.ci/run of 2026-12-25) the trimmed offsets moved from -0.84 to 0.41 mV to -0.21 to 1.17 mV, so they now centre near +0.3 mV: a second bias of the other sign, which the comparator's had hidden. Its cause is not found.
