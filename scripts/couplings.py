@@ -16,15 +16,18 @@ import simnetlist
 # largest p/n difference of a pair
 BOUND = 0.05e-15
 
+# the dac's code lines change only at a decision, in the cycle that sets clr, and the clear in the next phi1
+# shorts o1 and v2, so their kick does not reach a decision or the trimmed filter. listed, not bounded
+CODE = re.compile(r"trim\d|half|xdac_(true|bar)\w*")
+
 
 def swapped(net):
-    """The net's name with the last p or n of its leaf swapped, and that letter."""
+    """The net's twin by name, and the side of the net itself."""
     prefix, _, leaf = net.rpartition("_")
-    match = re.fullmatch(r"(.*)([pn])([^pn]*)", leaf)
-    if not match:
+    other, side = simnetlist.twin_leaf(leaf)
+    if other is None:
         return None, None
-    head, side, tail = match.groups()
-    return (prefix + "_" if prefix else "") + head + ("n" if side == "p" else "p") + tail, side
+    return (prefix + "_" if prefix else "") + other, side
 
 
 def twin(net, nets):
@@ -62,8 +65,9 @@ def pairs(found, wiring, nets):
     for aggressor, victim, value in found:
         if (aggressor, victim) in seen:
             continue
+        # a victim without a twin, such as cmref, is listed alone: a kick there is common to both sides
         mate = (twin(aggressor, nets) or aggressor, twin(victim, nets) or victim)
-        if mate == (aggressor, victim):
+        if mate[1] == victim:
             single.append((aggressor, victim, value))
             continue
         seen.update(((aggressor, victim), mate))
@@ -94,7 +98,7 @@ def main(argv=None):
 
     print(f"{'aggressor':<14} {'victim':<16} {'fF':>8}   {'aggressor':<14} {'victim':<16} {'fF':>8} {'difference':>10}")
     for (aggressor, victim, value), (mate, mate_victim, other), difference in paired:
-        flag = "  over" if difference > BOUND else ""
+        flag = "  code" if CODE.fullmatch(aggressor) else "  over" if difference > BOUND else ""
         print(f"{aggressor:<14} {victim:<16} {value * 1e15:8.3f}   {mate:<14} {mate_victim:<16} "
               f"{other * 1e15:8.3f} {difference * 1e15:10.3f}{flag}")
     if single:
@@ -102,10 +106,11 @@ def main(argv=None):
         for aggressor, victim, value in single:
             print(f"{aggressor:<14} {victim:<16} {value * 1e15:8.3f}")
 
-    over = sum(1 for pair in paired if pair[2] > BOUND)
+    over = sum(1 for pair in paired if pair[2] > BOUND and not CODE.fullmatch(pair[0][0]))
     print(f"\nbound_ff = {BOUND * 1e15:g}")
     print(f"pairs = {len(paired)}")
-    print(f"worst_pair_ff = {paired[0][2] * 1e15:.3f}")
+    bounded = [pair[2] for pair in paired if not CODE.fullmatch(pair[0][0])]
+    print(f"worst_pair_ff = {max(bounded) * 1e15:.3f}")
     print(f"pairs_over = {over}")
     return 1 if over else 0
 

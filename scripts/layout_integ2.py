@@ -11,6 +11,8 @@ import klayout.db as db
 import klayout.lay as lay
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
 
+from simnetlist import twin_leaf
+
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "integ2"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rhigh": "rhigh", "rppd": "rppd"}
@@ -21,6 +23,9 @@ TRACK, TRACK_WIDTH, STUB, VIA = 500, 200, 200, 190
 RUN_GAP, ITEM_GAP, ROW_GAP, TAP_REACH = 2400, 800, 600, 32000
 CAP_PITCH = 14700
 INNER = ["o1p", "o1n"]
+# supply rails: wide trunks and channel tracks, because 0.2 um ones measured 110 to 260 ohm end to end
+RAILS, RAIL_TRUNK, RAIL_TRACK = ("avdd", "vss"), 5000, 1200
+SHIELDED = ["xota/cmref", "xota/cmfb", "cmfb", "xota/tailgate"]
 
 # the other rows keep a width of their own, because one taken from the capacitor array repacks every row
 # when the array's pitch changes: 0.2 um more pitch moved the drawn trim span at ff_hot from 28.8 to 18.0 mV
@@ -101,14 +106,23 @@ class Drawing:
             "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
             "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "nBuLay": (32, 0), "Metal4.pin": (50, 2), "Metal4.label": (50, 25)}.items()}
         self.variants = {}
+        self.flip = None
 
     def box(self, layer, left, bottom, right, top):
+        if self.flip is not None:
+            left, right = self.flip - right, self.flip - left
         self.top.shapes(self.layers[layer]).insert(db.Box(left, bottom, right, top))
+
+    def place(self, cell, trans):
+        if self.flip is not None:
+            trans = db.Trans(self.flip, 0) * db.Trans(db.Trans.M90) * trans
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
 
     def square(self, layer, x, y, half):
         self.box(layer, x - half, y - half, x + half, y + half)
 
     def label(self, layer, text, x, y):
+        x = x if self.flip is None else self.flip - x
         self.top.shapes(self.layers[layer]).insert(db.Text(text, db.Trans(x, y)))
 
     def variant(self, name, params):
@@ -125,8 +139,8 @@ class Drawing:
 class Tile:
     """One PCell instance with its own additions; pins are (net, x, y, stub layer)."""
 
-    def __init__(self, kind, body, left, right, bottom, top, pins, draw, well=None):
-        self.kind, self.body, self.pins, self.draw, self.well = kind, body, pins, draw, well
+    def __init__(self, kind, body, left, right, bottom, top, pins, draw, well=None, run=None):
+        self.kind, self.body, self.pins, self.draw, self.well, self.run = kind, body, pins, draw, well, run
         self.left, self.right, self.bottom, self.top = left, right, bottom, top
 
     @property
@@ -146,7 +160,7 @@ def mos_tile(drawing, device, fingers, width):
     pins.append((gate, gate_x, top + 470, "Metal2"))
 
     def draw(x, y):
-        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+        drawing.place(cell, db.Trans(x, y))
         for strip in strips:
             middle = x + strip.center().x
             drawing.box("Metal1", middle - 105, y + top - 290, middle + 105, y + top + 150)
@@ -166,7 +180,7 @@ def tap_tile(drawing, kind, net, height):
     via = height - 180 - 145
 
     def draw(x, y):
-        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+        drawing.place(cell, db.Trans(x, y))
         drawing.square("Via1", x + 500, y + via, 95)
 
     return Tile("tap", net, -300, 1300, -300, height + 300, [(net, 500, via, "Metal2")], draw, net if kind == "pmos" else None)
@@ -180,7 +194,7 @@ def resistor_tile(drawing, device):
     pins = [(net, head.center().x, head.center().y, "Metal2") for net, head in zip(device["nets"], heads)]
 
     def draw(x, y):
-        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y) * turn))
+        drawing.place(cell, db.Trans(x, y) * turn)
         for head in heads:
             drawing.square("Via1", x + head.center().x, y + head.center().y, 95)
 
@@ -194,7 +208,7 @@ def cap_tile(drawing, width, length, top_net, bottom_net):
 
     # the top plate leaves on a TopMetal1 tab and drops through TopVia1 to a Metal5 island clear of the bottom plate
     def draw(x, y):
-        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+        drawing.place(cell, db.Trans(x, y))
         drawing.box("Metal5", x + 1000, y + height + 500, x + 2000, y + height + 2140)
         drawing.square("Via4", x + 1500, y + height + 1640, 95)
         drawing.box("TopMetal1", x + edge - 2680, y + height - 860, x + edge - 1040, y + height + 2390)
@@ -204,6 +218,17 @@ def cap_tile(drawing, width, length, top_net, bottom_net):
 
     pins = [(bottom_net, 1500, height + 1640, "Metal4"), (top_net, edge - 1860, height + 1640, "Metal4")]
     return Tile("cap", None, -600, edge + 600, -600, height + 2390, pins, draw)
+
+
+def mirrored(drawing, tile):
+    """The tile flipped about its own centre line."""
+    def draw(x, y):
+        drawing.flip = 2 * x + tile.left + tile.right
+        tile.draw(x, y)
+        drawing.flip = None
+
+    pins = [(net, tile.left + tile.right - px, py, layer) for net, px, py, layer in tile.pins]
+    return Tile(tile.kind, tile.body, tile.left, tile.right, tile.bottom, tile.top, pins, draw, tile.well, tile.run)
 
 
 # placement
@@ -231,7 +256,7 @@ def pack(drawing, tiles, width=None):
     """Rows of tiles left to right; each run of one well kind and body net gets taps at its ends and within TAP_REACH."""
     runs = []
     for tile in tiles:
-        if runs and (runs[-1][0].kind, runs[-1][0].body) == (tile.kind, tile.body):
+        if runs and (runs[-1][0].kind, runs[-1][0].body, runs[-1][0].run) == (tile.kind, tile.body, tile.run):
             runs[-1].append(tile)
         else:
             runs.append([tile])
@@ -252,7 +277,9 @@ def pack(drawing, tiles, width=None):
         # inner ties cut the run by count, so a symmetric sequence such as abba keeps its symmetry
         parts = math.ceil(sum(tile.width + ITEM_GAP for tile in run) / TAP_REACH)
         cuts = {round(len(run) * part / parts) for part in range(1, parts)} - {0} if mos else set()
-        if width and row and x + RUN_GAP + (1600 + ITEM_GAP) * mos + run[0].width > width:
+        whole = sum(tile.width + ITEM_GAP for tile in run) + (1600 + ITEM_GAP) * mos * (parts + 1)
+        need = whole if width and whole <= width else (1600 + ITEM_GAP) * mos + run[0].width
+        if width and row and x + RUN_GAP + need > width:
             rows.append(row)
             row, x = [], 0
         x += RUN_GAP if row else 0
@@ -312,6 +339,44 @@ def centroid(rows, columns, groups, spare="spare"):
         placed[slot] = first
         placed[(rows - 1 - slot[0], columns - 1 - slot[1])] = second
     return placed
+
+
+def swap(net):
+    """The net's twin on the other side, by name."""
+    prefix, _, leaf = net.rpartition("/")
+    other, _ = twin_leaf(leaf)
+    return prefix + "/" * bool(prefix) + other if other else net
+
+
+def side_of(net):
+    return twin_leaf(net.rpartition("/")[2])[1]
+
+
+def find_twins(devices):
+    """Device name -> its p/n twin: same kind and size, every net swapped, drain and source either way."""
+    nets = {net for device in devices for net in device["nets"]}
+    swapped = lambda net: swap(net) if swap(net) in nets else net
+    size = lambda device: tuple(sorted((key, value) for key, value in device.items() if key not in ("name", "nets")))
+    index = {}
+    for device in devices:
+        terminals = device["nets"]
+        index.setdefault((size(device), tuple(terminals)), []).append(device["name"])
+    twins = {}
+    for device in devices:
+        terminals = [swapped(net) for net in device["nets"]]
+        if terminals == device["nets"] or terminals[:3][::-1] + terminals[3:] == device["nets"]:
+            continue
+        candidates = index.get((size(device), tuple(terminals)), []) + index.get((size(device), tuple(terminals[:3][::-1] + terminals[3:])), [])
+        candidates = [name for name in candidates if name != device["name"] and name not in twins]
+        if candidates and device["name"] not in twins:
+            twins[device["name"]], twins[candidates[0]] = candidates[0], device["name"]
+    return twins
+
+
+def leaning(device):
+    """Orders a twin pair: the p side first, by its nets, then by name."""
+    score = sum(side_of(net) == "p" for net in device["nets"]) - sum(side_of(net) == "n" for net in device["nets"])
+    return score, device["name"]
 
 
 def grid_shape(count, wide):
@@ -377,19 +442,50 @@ def main(gds_path, png_path):
         block = device["name"].rpartition("/")[0]
         return block, device["kind"], device["nets"][3] if device["kind"] in ("nmos", "pmos") else ""
 
-    rest = sorted((device for device in devices if device["name"] not in placed), key=order)
-    rest_rows = pack(drawing, [tile for device in rest for tile in segments(drawing, device)], ROW_WIDTH)
+    # twins side by side, the p one flipped, so that each p/n pair of devices sees the same neighbours
+    rest = [device for device in devices if device["name"] not in placed]
+    twins = find_twins(rest)
+    nets = {net for device in rest for net in device["nets"]}
+    runs = {}
+    for device in rest:
+        other = twins.get(device["name"])
+        swapped = [swap(net) if swap(net) in nets else net for net in device["nets"]]
+        if other is not None and leaning(device) > leaning(by_name[other]):
+            key = (*min(order(device), order(by_name[other])), "twins")
+            runs.setdefault(key, []).append((device, by_name[other]))
+
+        # a switch across a twin pair, such as the clear gates, is drawn as two halves, each facing its own side
+        elif other is None and swapped != device["nets"] and int(device.get("ng", 1)) % 2 == 0:
+            fingers = int(device["ng"]) // 2
+            half = {**device, "ng": fingers, "w": device["w"] / 2}
+            turned = {**half, "nets": [device["nets"][2], device["nets"][1], device["nets"][0], *device["nets"][3:]]}
+            runs.setdefault((*order(device), "twins"), []).append((half, turned))
+        elif other is None:
+            runs.setdefault((*order(device), "alone"), []).append(device)
+    tiles = []
+    for key, members in sorted(runs.items(), key=lambda item: item[0]):
+        if key[-1] == "alone":
+            tiles += [tile for device in members for tile in segments(drawing, device)]
+            continue
+        members.sort(key=lambda pair: pair[0]["name"])
+        left = [mirrored(drawing, tile) for first, _ in reversed(members) for tile in reversed(segments(drawing, first))]
+        right = [tile for _, second in members for tile in segments(drawing, second)]
+        for tile in left + right:
+            tile.run = key
+        tiles += left + right
+    rest_rows = pack(drawing, tiles, ROW_WIDTH)
     pair_rows = pack(drawing, pair_tiles, ROW_WIDTH)
 
-    # the comparator's drain and decision pairs are routed as matched pairs, because 16 fF more wiring on one
-    # drain node gave the comparator an offset above 16 mV, which moved the trim search by half an lsb
+    # every p/n twin runs as a matched pair between vss shields, and the cmfb nodes alone between shields, because
+    # one-sided tracks put 20 to 90 fF of phase line or bottom plate onto one partner only. the comparator's drains
+    # came first: 16 fF more wiring on one drain gave it an offset above 16 mV, half a trim lsb
     all_rows = rest_rows + pair_rows + source_rows + cap_rows
     names = {net for row in all_rows for _, tile in row for net, *_ in tile.pins}
-    partner = {}
+    partner = {net: net for net in SHIELDED if net in names}
     for net in names:
-        if net.startswith("xcmp/") and net.endswith("p") and net[:-1] + "n" in names:
-            partner[net], partner[net[:-1] + "n"] = net[:-1] + "n", net
-    pairs = sorted(net for net in partner if net.endswith("p"))
+        if swap(net) in names and swap(net) != net and not re.search(r"/(true|bar)", net):
+            partner[net] = swap(net)
+    pairs = sorted(net for net in partner if partner[net] == net or side_of(net) == "p")
 
     # rows bottom up, each with a channel of tracks above it
     channels, y = [], 0
@@ -425,6 +521,10 @@ def main(gds_path, png_path):
                 shields.append((max(low, shields[-1][0] + TRACK) if shields else low, set()))
             track = shields[-1][0]
             shields[-1][1].add(net)
+            if partner[net] == net:
+                tracks[net] = track + TRACK
+                shields.append((track + 2 * TRACK, {net}))
+                continue
             first, second = (net, partner[net]) if len(channels) % 2 == 0 else (partner[net], net)
             tracks[first], tracks[second] = track + TRACK, track + 2 * TRACK
             shields.append((track + 3 * TRACK, {net}))
@@ -432,7 +532,10 @@ def main(gds_path, png_path):
         # other nets above the pairs, by their leftmost pin
         track = max([y + max(tile.top for _, tile in row) + 800] + [shield + TRACK for shield, _ in shields[-1:]])
         for net in dict.fromkeys(net for net, *_ in sorted(pins, key=lambda pin: pin[1])):
-            if net not in partner:
+            if net in RAILS:
+                tracks[net] = track + TRACK
+                track += 3 * TRACK
+            elif net not in partner:
                 tracks[net] = track
                 track += TRACK
         channels.append((pins, tracks, shields))
@@ -447,37 +550,54 @@ def main(gds_path, png_path):
     column = [ground]
     for net in pairs:
         if net in wanted or partner[net] in wanted:
-            column += [net, partner[net], ("shield", net)]
+            column += list(dict.fromkeys([net, partner[net]])) + [("shield", net)]
     column += [net for net in wanted if net != ground and net not in partner]
     right = max(x + tile.right for row in all_rows for x, tile in row) + 3000
-    trunks = {net: right + at * TRACK for at, net in enumerate(column)}
+    trunks, x = {}, right - TRACK_WIDTH // 2
+    width = lambda net: RAIL_TRUNK if net in RAILS else TRACK_WIDTH
+    for net in column:
+        trunks[net] = x + width(net) // 2
+        x += width(net) + TRACK - TRACK_WIDTH
+    reach_end = lambda net: trunks[net] + max(300, width(net) // 2)
 
     # tracks and stubs
     spans = {}
 
     def reach(net, track):
-        drawing.square("Via3", trunks[net], track, VIA // 2)
+        if net in RAILS:
+            for dx in range(-width(net) // 2 + 400, width(net) // 2 - 399, 600):
+                for dy in (-450, 0, 450):
+                    drawing.square("Via3", trunks[net] + dx, track + dy, VIA // 2)
+        else:
+            drawing.square("Via3", trunks[net], track, VIA // 2)
         low, high = spans.get(net, (track, track))
         spans[net] = (min(low, track), max(high, track))
 
     for pins, tracks, shields in channels:
         for net, x, pin_y, layer in pins:
             track = tracks[net]
-            drawing.box(layer, x - STUB // 2, pin_y - 145, x + STUB // 2, track + 145)
+
+            # both partners' stubs reach the upper of their two tracks, so that a gate stub beside either sees the same length
+            top = max(track, tracks.get(partner.get(net, net), track))
+            drawing.box(layer, x - STUB // 2, pin_y - 145, x + STUB // 2, top + 145)
             drawing.square("Via2" if layer == "Metal2" else "Via3", x, track, VIA // 2)
         for net, track in tracks.items():
             group = {net, partner.get(net, net)}
             xs = [x for name, x, *_ in pins if name in group]
-            ends = [trunks[name] for name in group if name in trunks] or [max(xs)]
-            drawing.box("Metal3", min(xs) - 300, track - TRACK_WIDTH // 2, max(max(xs) + 300, min(xs) + 1000, max(ends) + 300), track + TRACK_WIDTH // 2)
+            ends = [reach_end(name) for name in group if name in trunks] or [max(xs) + 300]
+            half = (RAIL_TRACK if net in RAILS else TRACK_WIDTH) // 2
+            drawing.box("Metal3", min(xs) - 300, track - half, max(max(xs) + 300, min(xs) + 1000, max(ends)), track + half)
             if net in trunks:
                 reach(net, track)
         for track, bordering in shields:
             xs = [x for name, x, *_ in pins if partner.get(name, name) in bordering or name in bordering]
             guards = [("shield", net) for net in bordering if ("shield", net) in trunks]
-            ends = [trunks[ground]] + [trunks[name] for name in guards] + [trunks[partner[net]] for net in bordering if partner[net] in trunks]
-            drawing.box("Metal3", min(xs) - 300, track - TRACK_WIDTH // 2, max(max(xs) + 300, max(ends) + 300), track + TRACK_WIDTH // 2)
-            for name in [ground] + guards:
+            ends = [trunks[ground] + 300] + [reach_end(name) for name in guards] + [reach_end(partner[net]) for net in bordering if partner[net] in trunks]
+            drawing.box("Metal3", min(xs) - 300, track - TRACK_WIDTH // 2, max(max(xs) + 300, max(ends)), track + TRACK_WIDTH // 2)
+            drawing.square("Via3", trunks[ground], track, VIA // 2)
+            low, high = spans.get(ground, (track, track))
+            spans[ground] = (min(low, track), max(high, track))
+            for name in guards:
                 reach(name, track)
 
     # a shield trunk covers both pairs beside it
@@ -491,9 +611,10 @@ def main(gds_path, png_path):
     # trunks and labels
     for net, x in trunks.items():
         low, high = spans.get(net, (y, y + 2000))
-        drawing.box("Metal4", x - TRACK_WIDTH // 2, low - 300, x + TRACK_WIDTH // 2, max(high + 300, low + 2000))
+        half = width(net) // 2
+        drawing.box("Metal4", x - half, low - 300 - (half - 100) * (net in RAILS), x + half, max(high + 300 + (half - 100) * (net in RAILS), low + 2000))
         if net in ports:
-            drawing.box("Metal4.pin", x - TRACK_WIDTH // 2, low - 300, x + TRACK_WIDTH // 2, low + 700)
+            drawing.box("Metal4.pin", x - half, low - 300, x + half, low + 700)
             drawing.label("Metal4.pin", net, x, low + 200)
         if net in ports + INNER:
             drawing.label("Metal4.label", net, x, low + 200)

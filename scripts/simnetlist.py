@@ -28,6 +28,10 @@ LOGIC_PORTS = re.compile(r"phi[12]e?b?|cmpclk|cmp|rst|clr|half|trim\d")
 # high-impedance analog nets of integ2, with ota2's and the comparator's own
 SENSITIVE = re.compile(r"(o1|wg|c2t|c2b|v2)[pn]|(xota_)?cmref|xcmp_(source|drain[pn]|decision[pn])")
 
+# twins named otherwise than by a last p or n: the comparator's latch and output, the dac's code lines
+NAMED_TWINS = {"hold": "heldn", "srm1": "srm2", "cmp": "cmpb"}
+CODE_TWINS = (("bar", "true"), ("true", "bar"))
+
 # c2's bottom plates swing with v1 and count as aggressors onto its top plates
 PLATES = re.compile(r"c2b[pn]")
 TOPS = re.compile(r"c2t[pn]")
@@ -134,6 +138,23 @@ def switching(ports, transistors):
                     nets.add(net)
                     grown = True
     return nets
+
+
+def twin_leaf(leaf):
+    """The name of a net's twin on the other side, and the side of the net itself, or (None, None)."""
+    for first, second in NAMED_TWINS.items():
+        if leaf == first:
+            return second, "p"
+        if leaf == second:
+            return first, "n"
+    for first, second in CODE_TWINS:
+        if leaf.startswith(first):
+            return second + leaf[len(first):], "p" if first == "bar" else "n"
+    match = re.fullmatch(r"(.*)([pn])([^pn]*)", leaf)
+    if not match:
+        return None, None
+    head, side, tail = match.groups()
+    return head + ("n" if side == "p" else "p") + tail, side
 
 
 def watched(aggressor, victim, nets):
