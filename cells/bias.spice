@@ -2,19 +2,41 @@
 * the kit computes junction areas when as=0, so as/ad/ps/pd are left out
 
 * constant-gm core
+* mn2 and mp3 are cascoded: without, mn2's drain followed avdd and the current rose 6 to 8% over 1.08 to 1.32 V
 xmn1 nbias nbias vss vss sg13_lv_nmos w=8u l=2u ng=1
+* mn1's width, stacked as a diode: biases the n cascodes from the left branch
+xmn1c ncascode ncascode nbias vss sg13_lv_nmos w=8u l=1u ng=1
 * 8x mn1: about 90 mV of gate-source difference across the resistor
-xmn2 pbias nbias source vss sg13_lv_nmos w=64u l=2u ng=8
-* 21 kohm: 4.3 uA per core branch at tt
-xrcore source vss vss rppd w=1u l=80u b=0
-* l=4u: the kit's pmos output conductance is high, and mp3 sees the whole supply
-xmp3 nbias pbias avdd avdd sg13_lv_pmos w=8u l=4u ng=1
-xmp4 pbias pbias avdd avdd sg13_lv_pmos w=8u l=4u ng=1
+xmn2 ndrain nbias source vss sg13_lv_nmos w=64u l=2u ng=8
+* mn2's width: mn2 and mn2c each keep 40 mV over saturation at 1.08 V
+xmn2c pcore ncascode ndrain vss sg13_lv_nmos w=64u l=1u ng=8
+* 19 kohm: 4.3 uA per core branch at tt
+xrcore source vss vss rppd w=1u l=73u b=0
+xmp3 pdrain3 pcore avdd avdd sg13_lv_pmos w=8u l=4u ng=1
+xmp4 pdrain4 pcore avdd avdd sg13_lv_pmos w=8u l=4u ng=1
+* wide and short for a low saturation voltage: mp4 and mp4c share mp4's gate voltage, 0.53 V at ff_hot
+xmp3c ncascode pcascode pdrain3 avdd sg13_lv_pmos w=32u l=0.5u ng=4
+xmp4c pcore pcascode pdrain4 avdd sg13_lv_pmos w=32u l=0.5u ng=4
+
+* p cascode bias
+* mp4 at twice its length over an eighth of the cascode, gates on the lower drain: the upper device
+* runs in triode and holds mp3 and mp4 50 to 110 mV over saturation from ss_cold to ff_hot
+xmpstacktop pmiddle pcascode avdd avdd sg13_lv_pmos w=8u l=8u ng=1
+xmpstackbottom pcascode pcascode pmiddle avdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmnstack pcascode nbias vss vss sg13_lv_nmos w=8u l=2u ng=1
+
+* pbias output
+* copies of mn1, mn1c and mp4: the dac's step source copies a diode at the core current
+xmnout outsource nbias vss vss sg13_lv_nmos w=8u l=2u ng=1
+xmnoutc pbias ncascode outsource vss sg13_lv_nmos w=8u l=1u ng=1
+xmpout pbias pbias avdd avdd sg13_lv_pmos w=8u l=4u ng=1
 
 * start-up
 * driven by the current detector, so it is off and draws nothing once the core passes half current
 * weak: a kick of a few uA
-xmstart pbias startn vss vss sg13_lv_nmos w=0.3u l=2u ng=1
+xmstart pcore startn vss vss sg13_lv_nmos w=0.3u l=2u ng=1
+* the cascode gate rises with avdd while the core is off and holds both p cascodes off, so it is pulled too
+xmstartcascode pcascode startn vss vss sg13_lv_nmos w=0.3u l=2u ng=1
 
 * current outputs
 * 2x mn1 each: 10.5 uA into a 0.6 V drain at tt, saturated from 0.3 V
@@ -38,7 +60,9 @@ xcvcmo2 vcmo vss cap_cmim w=57.7u l=57.7u
 xcvcmi vcmi vss cap_cmim w=57.7u l=57.7u
 
 * current detector
-* half the core current against 4x mn1 on 2.5x the core resistor: they cross near half the final current
+* half the core current against 4x mn1 on 200 squares of rppd: they cross near half the final current.
+* the p side copies pbias, not pcore: at low supply the right branch runs ahead of the left, and a copy
+* of pcore tripped at 15% of the final current
 xmpdet detect pbias avdd avdd sg13_lv_pmos w=4u l=4u ng=1
 xmndet detect nbias dsource vss sg13_lv_nmos w=32u l=2u ng=4
 xrdet dsource vss vss rppd w=1u l=200u b=0

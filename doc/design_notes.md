@@ -28,7 +28,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - The first core ran in moderate inversion and gave 17 uA instead of 10 uA. The core resistor went from 13 to 21 kohm.
 - The current detector for ready tripped at 21% of the final current with its resistor at four times the core resistor, and at 1.5 times it never tripped, so the start-up device stayed on. At 2.5 times it trips at 41 to 48%.
 - A replica tail mirrored from the core let ready rise at 0.70 V on a 200 us ramp at ss_cold, because at reduced current the tail saturates at about 80 mV. A narrow tail with its own mirror, at twice the OTA2 tail's saturation voltage and passing 3/4 of its current, moves this to 0.73 V (startup, ss_cold). Only partly fixed, see the design review.
-- The bias current moves about 3.5% per 100 mV of supply and 4% per 100 mV of drain voltage, because the kit's output conductance stays high even at L = 8 um. Not fixed; cascodes would be needed.
+- The bias current moves about 3.5% per 100 mV of supply and 4% per 100 mV of drain voltage, because the kit's output conductance stays high even at L = 8 um. The next entry cascodes the core.
+- The core current rose 6.8, 7.9 and 6.0% from 1.08 to 1.32 V at tt, ss_cold and ff_hot (bias_supply), and the trim LSB with it by 8.3, 10.2 and 6.7% (trimdac at 1.08 and 1.32 V). Most of it came through the drain of mn2, the degenerated device, and not through the PMOS mirror. With ideal cascode gate voltages (operating points of the bias cell at both supplies, as in bias_supply) a cascode on the mirror alone left 6.3 and 7.2% at tt and ss_cold, and one on mn2 alone 0.9 and 1.2%. Both sides are cascoded now. The n cascodes take their gate from a diode stacked on mn1. The p cascodes take theirs from an mp4 replica at twice its length in triode under a small cascode replica, because a plain long diode tracked the corners so poorly that mp4c went into triode at ff_hot. The core resistor went from 80 to 73 squares to keep 4.3 uA per branch at tt and 1.2 V. pbias is now its own mp4-sized diode, fed by a cascoded copy of the left branch, so the DAC's step source still mirrors a diode at the core current. The core current moves 0.39, 0.40 and 0.38% over the range, and the LSB 2.4, 3.1 and 1.9% (`signoff sim signoff/pritone.toml bias_supply` and `trimdac --at vdd=... --at dvdd=...`, schematic). The rest of the LSB change is in the DAC and its copy of pbias: with ideal OTA2 and DAC bias currents the ss_cold LSB still moves 2.8% (copies of the trimdac runs with 6.6 uA sources). At 1.08 V and ss_cold every current source and cascode of the core keeps at least 42 mV above its saturation voltage (mn2c the least). The tightest device at any corner is mp4c at ff_hot, 34 mV at 1.08 V and 16 mV at 1.32 V, where mp4 and mp4c share mp4's 0.53 V of gate voltage. The block draws 9 uA more at tt (27.7 against 18.7 uA, startup).
+- The first cascoded core did not start on the fast ramp at ss_cold (0.7 nA after 20 us, startup). With the core off, the cascode gate rose with avdd and held both p cascodes off while pcore floated low, so the detector's copy of pcore read a current that was not there and turned the start-up off. The start-up now pulls the cascode gate as well. The detector's p side copies pbias instead, which carries the left branch's current only, because with a copy of pcore detect tripped at 15% of the final current on the slow ramp, where the right branch runs ahead of the left. Start-up settles in 2.02, 2.05 and 2.01 us at tt, ss_cold and ff_hot, and on the 200 us ramp ready rises at 0.670, 0.759 and 0.634 V against 0.599, 0.729 and 0.576 V before.
 
 ## Clock generator and comparator
 
