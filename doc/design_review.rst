@@ -185,8 +185,8 @@ The plan was reviewed before design by reading and hand calculation, against the
    * - RW8
      - serious
      - The 0.3 uA current plant at o1p/o1n is not 5 mV at the input (5.59 mV at ss_cold, 4.46 mV at ff_hot) and shrinks as avdd rises. The DAC LSB follows the core current (+6.7 to +10.2% from 1.08 to 1.32 V).
-     - The plant is a +5 mV delvto on OTA2's pair device on o1p. scripts/simnetlist.py names the merged pair devices xota.xpairp and xota.xpairn, so the same alter reaches the extracted integ2. The bias core that follows the supply is not built yet.
-     - trim at tt with and without the plant (extracted): code 38 against 31, 7 LSB against 7.1 expected from the 21.9 mV span, untrimmed -4.86 against +0.16 mV. Own rows at OTA2's input: slow ramp 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot, supply move 0.58, 0.20 and 0.49 mV (.ci/run of commit 7e4a2f9). Bias core pending (integ2_redraw).
+     - The plant is a +5 mV delvto on OTA2's pair device on o1p. scripts/simnetlist.py names the merged pair devices xota.xpairp and xota.xpairn, so the same alter reaches the extracted integ2. The bias core's degenerated device and its PMOS mirror are cascoded (design notes, Bias).
+     - trim at tt with and without the plant (extracted): code 38 against 31, 7 LSB against 7.1 expected from the 21.9 mV span, untrimmed -4.86 against +0.16 mV. Own rows at OTA2's input: slow ramp 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot, supply move 0.58, 0.20 and 0.49 mV (.ci/run of commit 7e4a2f9). bias_supply: core current +0.39, +0.40 and +0.38% from 1.08 to 1.32 V at tt, ss_cold and ff_hot; trimdac at both supplies: LSB +2.4, +3.1 and +1.9%, against +8.3, +10.2 and +6.7%.
    * - RW9
      - minor
      - The trim record held 5.4 us after done and 5.5 us after the override, and one whole run took 22500 s of ngspice time.

@@ -26,7 +26,7 @@ The plot shows the search at tt with a planted 5 mV (trim bench, .ci/run of comm
 
 avdd and dvdd run from 1.08 to 1.32 V. en may rise together with the supplies when both reach 1.08 V within 50 us. On slower ramps en must rise only after both supplies are above 1.08 V, because on a 100 us ramp at ss_cold the search ended while avdd was still near 0.82 V and left 4.9 mV (run once at ss_cold on 2026-12-24, schematic, read at V1): ready's replica of the OTA2 pair does not hold the search back far enough.
 
-The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. The bias core current still rises 6 to 8% from 1.08 to 1.32 V, and the LSB with it, so a code found near either end of the span moves by more than one found near the middle.
+The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. The bias core is cascoded and its current moves by less than 0.5% from 1.08 to 1.32 V. The LSB still rises 1.9 to 3.1% over that range through the DAC's own copy of the core current, so the correction of a code near either end of the span differs by up to about 1 LSB between the two supplies.
 
 ## Offset and trim
 
