@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Couplings of integ2's clock and logic nets into its sensitive nets, p side against n side.
-
-Reads Magic's extraction, not the simulation netlist, so that no coupling is
-missing for being small. The nets are those of scripts/simnetlist.py. A coupling
-is paired with its twin, found by swapping p and n in the aggressor and the victim
-where the net has a twin of that name. A twin that Magic did not extract counts
-as 0 fF.
-"""
 import argparse
 import re
 import sys
@@ -71,6 +63,7 @@ def pairs(found, wiring, nets):
             single.append((aggressor, victim, value))
             continue
         seen.update(((aggressor, victim), mate))
+        # a twin that magic did not extract counts as 0 fF
         other = wiring.get(frozenset(mate), 0.0)
         sides = [(aggressor, victim, value), (*mate, other)]
         # the p side goes first: by the victim, or by the aggressor where the victim has no twin

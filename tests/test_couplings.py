@@ -69,3 +69,31 @@ def test_garbled_input_fails(tmp_path, old, new):
 
 def test_missing_input_fails(tmp_path):
     assert couplings.main([str(tmp_path / "absent.spice")]) == 2
+
+
+def test_latch_and_code_twins():
+    nets = {"xcmp_hold", "xcmp_heldn", "xcmp_srm1", "xcmp_srm2", "cmp", "cmpb", "xdac_bar3", "xdac_true3"}
+    assert couplings.twin("xcmp_hold", nets) == "xcmp_heldn"
+    assert couplings.twin("xcmp_srm2", nets) == "xcmp_srm1"
+    assert couplings.twin("cmp", nets) == "cmpb"
+    assert couplings.twin("xdac_true3", nets) == "xdac_bar3"
+
+
+def test_code_lines_listed_not_bounded(tmp_path, capsys):
+    text = CASE.read_text().replace("Cw6 phi2 o1p 3e-16", "Cw6 trim3 o1p 3e-16").replace("phi1 phi2 v1p", "phi1 phi2 trim3 v1p")
+    source = tmp_path / "block.spice"
+    source.write_text(text)
+    assert couplings.main([str(source)]) == 1
+    out = capsys.readouterr().out
+    assert any(line.startswith("trim3") and line.endswith("code") for line in out.splitlines())
+    assert figures(out)["pairs_over"] == "1"
+
+
+def test_victim_without_twin_is_listed_alone(tmp_path, capsys):
+    text = CASE.read_text().replace("Cw7 vbias o1p 5e-15", "Cw7 phi2 xota_cmref 5e-15")
+    source = tmp_path / "block.spice"
+    source.write_text(text)
+    found, wiring, nets = couplings.couplings(str(source))
+    paired, single = couplings.pairs(found, wiring, nets)
+    assert ("phi2", "xota_cmref", 5e-15) in single
+    assert all("xota_cmref" not in (first[1], second[1]) for first, second, _ in paired)
