@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 CAL_RTL := rtl/cal.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim caps layout extracted couplings rules logic reset test check tone crossings review flow
+.PHONY: all cosim caps layout extracted couplings rails rules logic reset test check tone crossings review flow
 
 all: cosim caps layout extracted
 
@@ -42,6 +42,12 @@ build/extracted/integ2_sim.spice: build/gds/integ2.gds scripts/simnetlist.py
 # fails while any pair differs by more than 0.05 fF
 couplings: extracted
 	$(PYTHON) scripts/couplings.py build/extracted/integ2.spice
+
+# resistance of avdd and vss from the pin to each supply track's far end, and the drop if the block's whole
+# current flowed there (INTEG2_UA from integ2_offset at ff_hot)
+INTEG2_UA ?= 155
+rails: layout
+	$(PYTHON) scripts/rails.py build/gds/integ2.gds --current-ua $(INTEG2_UA)
 
 # latch-up tie distance and wide-line spacing, measured apart from the kit's deck
 rules: layout
@@ -83,7 +89,7 @@ tone: all
 	$(SIGNOFF) sim signoff/pritone.toml tone --corner tt
 
 # both configurations run side by side; each log is printed whole once both have ended
-check: all test rules couplings
+check: all test rules couplings rails
 	@mkdir -p build/check; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \

@@ -26,7 +26,7 @@ JUNCTION_BOUND = 1e-3
 LOGIC_PORTS = re.compile(r"phi[12]e?b?|cmpclk|cmp|rst|clr|half|trim\d")
 
 # high-impedance analog nets of integ2, with ota2's and the comparator's own
-SENSITIVE = re.compile(r"(o1|wg|c2t|c2b|v2)[pn]|(xota_)?cmref|xcmp_(source|drain[pn]|decision[pn])")
+SENSITIVE = re.compile(r"(o1|wg|c2t|c2b|v2)[pn]|(xota_)?cmref|cmfb|xcmp_(source|drain[pn]|decision[pn])")
 
 # twins named otherwise than by a last p or n: the comparator's latch and output, the dac's code lines
 NAMED_TWINS = {"hold": "heldn", "srm1": "srm2", "cmp": "cmpb"}
