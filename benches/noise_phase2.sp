@@ -1,6 +1,7 @@
 noise_phase2: phi2 equivalent of the filter, ota1 integrating, c2 reset, ota2 holding v2
-* the default gmin of 1e-12 on every junction swamps the 1e9 ohm servos, and the operating point fails without 1e-15
-.options num_threads=1 gmin=1e-15 itl1=2000
+* the default gmin of 1e-12 on every junction swamps the 1e9 ohm servos, and the operating point fails without 1e-15.
+* with the cascoded bias core at ss_cold the seeded operating point needs the 1e13 ohm shunts as well
+.options num_threads=1 gmin=1e-15 itl1=2000 rshunt=1e13
 .param phase1=0 phase2=1
 .include $ROOT/cells/integ1.spice
 .include $ROOT/benches/noise_filter.inc

@@ -53,14 +53,14 @@ def operating_point_only(text, dump):
     return re.sub(r"^\.control\n.*?^\.endc\n", control, text, flags=re.S | re.M)
 
 
-def run(deck, directory):
+def run(deck, directory, seed=False):
     log = deck.with_suffix(".log")
     with log.open("w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdout=handle,
                                 stderr=subprocess.STDOUT, check=False)
     text = log.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if re.search(r"^\s*error|transient op|simulation interrupted|could not be simulated", line, re.I)]
+    failing = r"^\s*error|simulation interrupted|could not be simulated" + ("" if seed else "|transient op")
+    problems = [line for line in text.splitlines() if re.search(failing, line, re.I)]
     if result.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit code {result.returncode}"
         raise BenchError(f"{deck.name}: {detail.strip()} (log {log})")
@@ -98,11 +98,12 @@ def simulate_phase(phase, directory, header, netlist):
     full = deck_text(template, header, netlist)
 
     # the servos' operating point takes ngspice some 16000 iterations from scratch; found once,
-    # it seeds every .noise run of the phase as a nodeset
+    # it seeds every .noise run of the phase as a nodeset. with the cascoded bias core at ss_cold the
+    # seed needs ngspice's transient op, so only the seeded run must reach its operating point directly
     dump = f"nodes_{phase}.txt"
     first = directory / f"noise_phase{phase}_op.sp"
     first.write_text(operating_point_only(full, dump))
-    cost = [run(first, directory)]
+    cost = [run(first, directory, seed=True)]
     seeded = directory / f"noise_phase{phase}.sp"
     seeded.write_text(deck_text(template, header, netlist, nodesets(directory / dump)))
     cost.append(run(seeded, directory))

@@ -23,8 +23,11 @@ TRACK, TRACK_WIDTH, STUB, VIA = 500, 200, 200, 190
 RUN_GAP, ITEM_GAP, ROW_GAP, TAP_REACH = 2400, 800, 600, 32000
 CAP_PITCH = 14700
 INNER = ["o1p", "o1n"]
-# supply rails: wide trunks and channel tracks, because 0.2 um ones measured 110 to 260 ohm end to end
+# supply rails: wide trunks and channel tracks, because 0.2 um ones measured 200 to 310 ohm to the far end of a track
 RAILS, RAIL_TRUNK, RAIL_TRACK = ("avdd", "vss"), 5000, 1200
+# the virtual ground's two sides also get a shield between them: 0.69 pF of partner coupling there
+# counts twice against c2's 1.75 pF in ota2's noise gain and raised the noise estimate from 489 to 515 nV/rthz
+APART = re.compile(r"(wg|c2t|cbt)[pn]")
 SHIELDED = ["xota/cmref", "xota/cmfb", "cmfb", "xota/tailgate"]
 
 # the other rows keep a width of their own, because one taken from the capacitor array repacks every row
@@ -526,6 +529,10 @@ def main(gds_path, png_path):
                 shields.append((track + 2 * TRACK, {net}))
                 continue
             first, second = (net, partner[net]) if len(channels) % 2 == 0 else (partner[net], net)
+            if APART.fullmatch(net):
+                tracks[first], tracks[second] = track + TRACK, track + 3 * TRACK
+                shields += [(track + 2 * TRACK, {net}), (track + 4 * TRACK, {net})]
+                continue
             tracks[first], tracks[second] = track + TRACK, track + 2 * TRACK
             shields.append((track + 3 * TRACK, {net}))
 
@@ -550,7 +557,8 @@ def main(gds_path, png_path):
     column = [ground]
     for net in pairs:
         if net in wanted or partner[net] in wanted:
-            column += list(dict.fromkeys([net, partner[net]])) + [("shield", net)]
+            middle = [("middle", net)] if APART.fullmatch(net) else []
+            column += list(dict.fromkeys([net, *middle, partner[net]])) + [("shield", net)]
     column += [net for net in wanted if net != ground and net not in partner]
     right = max(x + tile.right for row in all_rows for x, tile in row) + 3000
     trunks, x = {}, right - TRACK_WIDTH // 2
@@ -591,7 +599,7 @@ def main(gds_path, png_path):
                 reach(net, track)
         for track, bordering in shields:
             xs = [x for name, x, *_ in pins if partner.get(name, name) in bordering or name in bordering]
-            guards = [("shield", net) for net in bordering if ("shield", net) in trunks]
+            guards = [(kind, net) for net in bordering for kind in ("middle", "shield") if (kind, net) in trunks]
             ends = [trunks[ground] + 300] + [reach_end(name) for name in guards] + [reach_end(partner[net]) for net in bordering if partner[net] in trunks]
             drawing.box("Metal3", min(xs) - 300, track - TRACK_WIDTH // 2, max(max(xs) + 300, max(ends)), track + TRACK_WIDTH // 2)
             drawing.square("Via3", trunks[ground], track, VIA // 2)

@@ -82,7 +82,7 @@ Run the tests, which run `signoff run` whole on every configuration in signoff/ 
 
     make check
 
-Before those runs it runs scripts/rules.py and scripts/couplings.py. The latter lists every coupling of a clock or logic net of integ2 into its sensitive nets beside its p/n twin, and fails while a pair differs by more than 0.05 fF. It fails on the present layout (55 of 252 pairs, worst 74.3 fF between C2's crossed plates) until integ2 is redrawn balanced.
+Before those runs it runs scripts/rules.py, scripts/couplings.py and scripts/rails.py. scripts/couplings.py lists every coupling of a clock or logic net of integ2, and of C2's bottom plates onto its top plates, into integ2's sensitive nets beside its p/n twin, and fails while a pair differs by more than 0.05 fF (the DAC's code lines are listed but not bounded, doc/datasheet.md, Layout of integ2). scripts/rails.py prints the resistance of avdd and vss from their pins to the far end of each supply track of the drawn GDS and the drop at integ2's current.
 
 Outside CI, `make crossings` runs the block benches at the crossing corners (doc/crossings.md), `make review` the design-review runs of integ1 settling and the OTA2 tail after done, and `make flow` the calibration logic through the OpenROAD flow into build/flow (the flow bench runs the same script).
 

@@ -156,7 +156,7 @@ The calibration logic (rtl/cal.sv) is placed and routed by the stock OpenROAD fl
 
 | block | file | content |
 |---|---|---|
-| bias | cells/bias.spice | constant-gm reference with start-up, 10 uA outputs, VCMO and VCMI ladder, ready |
+| bias | cells/bias.spice | constant-gm reference with a cascoded core and start-up, 10 uA outputs, VCMO and VCMI ladder, ready |
 | nocgen | cells/nocgen.spice | non-overlapping phases with early phases, gated comparator clock |
 | tgate | cells/tgate.spice | transmission gate, 10 um devices at L = 0.13 um by default |
 | ota | cells/ota.spice | two-stage Miller OTA with cascoded NMOS outputs and switched-capacitor CMFB on the tail; OTA2 at 5 uA a side and 2 pF, OTA1 at 15 uA a side and 6 pF (sizes set in cells/integ1.spice) |
@@ -178,7 +178,11 @@ With ideal ratios these give 31.997 kHz and a Q of 4.02.
 
 ## Layout of integ2
 
-integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 228.1 um by 528.4 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. The comparator's drain and decision nodes are routed as matched pairs between ground shields, because a wiring difference of a few femtofarads there gives the comparator an offset of millivolts (1.3 fF between the decision nodes gave -1.37 mV in the strongarm_offset deck at tt, schematic comparator with the capacitance added, 2026-12-25). Each device row has substrate or well ties at both ends and at least every 32 um. The supply trunks are still 0.2 um wide, and several clock lines couple to one side of the C2 plates and of OTA2's outputs only. Both are to be redrawn.
+integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 245.2 um by 611.1 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. Every other device with a p/n twin sits beside its twin, the p one drawn flipped, and a switch across a pair (the clear gates) is drawn as two halves facing each other, so that each side sees the same neighbours. Every p/n net and OTA2's CMFB nodes run on Metal3 tracks and Metal4 trunks between vss shields, the two partners side by side and swapping order from channel to channel. Each device row has substrate or well ties at both ends and at least every 32 um.
+
+The couplings of integ2's clock and logic nets (and of C2's bottom plates onto its top plates) into o1, wg, c2t, c2b, v2, cmref, cmfb and the comparator's nodes are listed from Magic's extraction by scripts/couplings.py, which `make check` runs. Every pair matches its twin within 0.05 fF (284 pairs, worst 0.049 fF, cmp and cmpb into the decision nodes). The DAC's code lines are listed but not bounded, because they change only in the cycle that sets clr and the clear that follows shorts o1 and v2. Couplings into a net without a twin are listed alone. The largest are cmpclk into the comparator's source (2.9 fF) and phi1 and phi1b into cmref (2.7 and 2.5 fF), which come from the switches' own gates.
+
+avdd and vss enter on 5 um Metal4 trunks with pins at their lower ends and feed 1.2 um Metal3 tracks in every channel. scripts/rails.py (`make rails`) measures from the drawn GDS 21.6 ohm from the avdd pin to the far end of its farthest track and 23.9 ohm for vss, with the kit's typical sheet and via resistances. If integ2's whole current flowed to that far end (155 uA, integ2_offset at ff_hot) the static drop would be 3.3 and 3.7 mV. Every figure of this section is from commit c7d41d7.
 
 ![integ2 layout](integ2_layout.png)
 
