@@ -155,8 +155,8 @@ The plan was reviewed before design by reading and hand calculation, against the
    * - RW2
      - serious
      - One-sided clock couplings into integ2's high-impedance nets (p1eg into c2tp 0.856 fF against 0.046 fF into c2tn, clrp1 into wgn 20.4 fF against 0.07 fF).
-     - Not built yet: integ2 is to be redrawn balanced.
-     - scripts/couplings.py (``make couplings``, run by ``make check``) lists every clock and logic coupling into the sensitive nets beside its p/n twin and fails while a pair differs by more than 0.05 fF. Layout of commit 26adbd2: 55 of 252 pairs over, p1eg into c2tp 0.856 against 0.046 fF into c2tn. Pending (integ2_redraw).
+     - integ2 redrawn (scripts/layout_integ2.py): each device with a p/n twin sits beside its twin with the p one flipped, a switch across a pair (the clear gates) is drawn as two halves facing each other, every p/n net and OTA2's CMFB nodes run between vss shields with the partners' stubs reaching the same height, and the two sides of the virtual ground (wg, c2t, cbt) have a shield between them too. scripts/couplings.py (``make couplings``, run by ``make check``) lists every clock and logic coupling into the sensitive nets beside its twin and fails while a pair differs by more than 0.05 fF.
+     - couplings.py on the extraction of commit c5d5f26: 0 of 284 pairs over 0.05 fF, worst 0.049 fF (cmp and cmpb into the decision nodes); p1eg into c2tp and c2tn 0.061 fF each (0.856 and 0.046 before), clrp1 into wgp and wgn 0.038 fF each (0.07 and 20.4 before). Layout of commit 26adbd2: 40 pairs over, worst 74.3 fF. integ2_offset at code 32 (tt, nominal, bias before its cascode): -0.93 and -1.05 mV referred to V1 at 1.08 and 1.32 V on the old layout, -0.22 and -0.23 mV redrawn, -0.11 and -0.18 mV on the schematic; commit c5d5f26 with the cascoded bias: -0.20 and -0.20 mV. Trim seeds: see RW5. DRC, LVS and scripts/rules.py clean.
    * - RW3
      - serious
      - The C2/CB units' Metal5 plates were 0.44 um apart over 14 um against 0.6 um between two wide lines (132 violations), passed by the kit's deck and by scripts/rules.py, both of which test a wide line against all metal. The LU.b check grew ties as octagons.
@@ -165,8 +165,8 @@ The plan was reviewed before design by reading and hand calculation, against the
    * - RW4
      - serious
      - avdd and vss are single 0.2 um Metal4 trunks of 110 to 260 ohm.
-     - Not built yet: integ2 is to be redrawn with rails and straps.
-     - Pending (integ2_redraw).
+     - 5 um Metal4 trunks for avdd and vss with pins of that width, 1.2 um Metal3 supply tracks in every channel and a row of 24 vias where each meets its trunk. scripts/rails.py (``make rails``, run by ``make check``) measures from the drawn GDS the resistance from each pin along the trunk to the far end of every supply track that reaches a device, with the kit's typical sheet and via resistances, and the drop at a given current.
+     - rails.py on the GDS of commit c5d5f26: 21.7 ohm for avdd and 24.1 ohm for vss (203 and 308 ohm on the layout of commit 26adbd2), 3.4 and 3.7 mV if integ2's whole 155 uA (integ2_offset at ff_hot) flowed to the far end; stated in the datasheet. pytest: a trunk and track of known size, a shield that carries no current, a missing pin and a missing file.
    * - RW5
      - serious
      - scripts/simnetlist.py drops every wiring capacitor under 0.5 fF, clock couplings too, and merging fingers moves junction area between nets.
@@ -195,8 +195,8 @@ The plan was reviewed before design by reading and hand calculation, against the
    * - RW10
      - serious
      - Phase lines couple into OTA2's CMFB (cmref 29.5 fF to phi1) and unequally into the C2 plates.
-     - Not built yet.
-     - scripts/couplings.py counts C2's bottom plates as aggressors onto its top plates. Layout of commit 26adbd2: c2bp to c2tn 90.3 fF against c2bn to c2tp 16.0 fF (worst_pair_ff = 74.264), and phi1 to cmref 29.6 fF, which has no twin. Pending (integ2_redraw).
+     - As RW2: the phase lines reach cmref and cmfb only through the foot switches' own gates, the CMFB nodes run between vss shields, and every coupling from a phase line or a C2 bottom plate onto c2tp has its twin onto c2tn. couplings.py counts C2's bottom plates as aggressors onto its top plates and lists a victim without a twin (cmref, cmfb, the comparator's source) alone.
+     - couplings.py, commit c5d5f26: c2bp to c2tn 0.367 fF against c2bn to c2tp 0.364 fF (90.3 against 16.0 before), phi1 and phi1b into cmref 2.67 and 2.49 fF (29.6 fF from phi1 before), phi2 and phi2b into cmfb 1.72 and 2.05 fF. integ2_offset at code 32, OTA2's output common mode against VCMO (tt, nominal, bias before its cascode): -8 and -44 mV at 1.08 and 1.32 V on the old layout, +10.5 and -11.9 mV redrawn, +2.4 and -8.4 mV on the schematic; commit c5d5f26 with the cascoded bias: +10.2 and -14.2 mV, and -22.2 mV at ff_hot.
    * - RW11
      - minor
      - The clock generator's poly resistors were suspected for the stops.

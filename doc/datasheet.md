@@ -178,11 +178,11 @@ With ideal ratios these give 31.997 kHz and a Q of 4.02.
 
 ## Layout of integ2
 
-integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 245.2 um by 611.1 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. Every other device with a p/n twin sits beside its twin, the p one drawn flipped, and a switch across a pair (the clear gates) is drawn as two halves facing each other, so that each side sees the same neighbours. Every p/n net and OTA2's CMFB nodes run on Metal3 tracks and Metal4 trunks between vss shields, the two partners side by side and swapping order from channel to channel. Each device row has substrate or well ties at both ends and at least every 32 um.
+integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 246.7 um by 622.1 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. Every other device with a p/n twin sits beside its twin, the p one drawn flipped, and a switch across a pair (the clear gates) is drawn as two halves facing each other, so that each side sees the same neighbours. Every p/n net and OTA2's CMFB nodes run on Metal3 tracks and Metal4 trunks between vss shields, the two partners side by side and swapping order from channel to channel. The two sides of OTA2's virtual ground (wg, c2t and cbt) have a shield between the partners as well, because a capacitance between them counts twice against C2 in OTA2's noise gain. Each device row has substrate or well ties at both ends and at least every 32 um.
 
-The couplings of integ2's clock and logic nets (and of C2's bottom plates onto its top plates) into o1, wg, c2t, c2b, v2, cmref, cmfb and the comparator's nodes are listed from Magic's extraction by scripts/couplings.py, which `make check` runs. Every pair matches its twin within 0.05 fF (284 pairs, worst 0.049 fF, cmp and cmpb into the decision nodes). The DAC's code lines are listed but not bounded, because they change only in the cycle that sets clr and the clear that follows shorts o1 and v2. Couplings into a net without a twin are listed alone. The largest are cmpclk into the comparator's source (2.9 fF) and phi1 and phi1b into cmref (2.7 and 2.5 fF), which come from the switches' own gates.
+The couplings of integ2's clock and logic nets (and of C2's bottom plates onto its top plates) into o1, wg, c2t, c2b, v2, cmref, cmfb and the comparator's nodes are listed from Magic's extraction by scripts/couplings.py, which `make check` runs. Every pair matches its twin within 0.05 fF (284 pairs, worst 0.049 fF, cmp and cmpb into the decision nodes). The DAC's code lines are listed but not bounded, because they change only in the cycle that sets clr and the clear that follows shorts o1 and v2 (their largest difference is 0.043 fF). Couplings into a net without a twin are listed alone. The largest are cmpclk into the comparator's source (2.9 fF) and phi1 and phi1b into cmref (2.7 and 2.5 fF), which come from the switches' own gates.
 
-avdd and vss enter on 5 um Metal4 trunks with pins at their lower ends and feed 1.2 um Metal3 tracks in every channel. scripts/rails.py (`make rails`) measures from the drawn GDS 21.6 ohm from the avdd pin to the far end of its farthest track and 23.9 ohm for vss, with the kit's typical sheet and via resistances. If integ2's whole current flowed to that far end (155 uA, integ2_offset at ff_hot) the static drop would be 3.3 and 3.7 mV. Every figure of this section is from commit c7d41d7.
+avdd and vss enter on 5 um Metal4 trunks with pins at their lower ends and feed 1.2 um Metal3 tracks in every channel. scripts/rails.py (`make rails`) measures from the drawn GDS 21.7 ohm from the avdd pin to the far end of its farthest track and 24.1 ohm for vss, with the kit's typical sheet and via resistances. If integ2's whole current flowed to that far end (155 uA, integ2_offset at ff_hot) the static drop would be 3.4 and 3.7 mV. Every figure of this section is from commit c5d5f26, from the drawn or extracted layout.
 
 ![integ2 layout](integ2_layout.png)
 

@@ -67,10 +67,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - On the extracted integ2 the search ends about 1 LSB low at tt and 1.2 V: code 30 with no planted offset, where the untrimmed offset is +0.52 mV, leaving -0.63 mV, and code 37 with the planted 5 mV, leaving -0.42 mV (V1-referred). The schematic leaves -0.008 mV at code 38. At -40 C and 1.08 V seven seeds trimmed within 0.22 mV. The wiring of the two sides is not balanced (o1p 299 and o1n 276 fF, v2p 968 and v2n 1001 fF, c2tp 368 and c2tn 413 fF), which was the suspected cause; the next note tests it.
 - A routing with every p/n pair of integ2 on adjacent Metal3 tracks and Metal4 trunks of the same span between vss shields was drawn on 2026-12-24 in the working tree, checked there and then reverted: 0 DRC errors, LVS match, scripts/rules.py clean, `signoff run signoff/integ2.toml` SIGNOFF PASS. Each pair's extracted wiring then matched within 2.5%, and cmpclk coupled 0.05 fF into each of o1p and o1n, against 11.7 and 0 fF. With it the tt trim (`signoff sim signoff/pritone.toml trim --corner tt --samples 0`, extracted) found code 38, as the schematic does, against 37, but left +0.49 mV against -0.42 mV. The supply-move case left 2.15 mV against 1.72 mV and the 50 us ramp 2.43 against 2.19 mV. The routing cost 13% of area and 32% more wiring capacitance: the C2 top plates carry 0.51 pF each, the drawn span rose to 30.96 mV at tt, and o1p to o1n coupling rose from 80 to 169 fF, a differential load on OTA2's first stage that no bench of the extracted integ2 checks yet. It is not taken: it was not run over the 60 trim seeds, and it does not mend the supply-move or slow-ramp misses.
 - The search's bias came from the comparator. Its drain nodes carried 91.5 and 107.0 fF of extracted wiring, and in the strongarm_offset deck (tt, schematic comparator) that imbalance put the offset outside the deck's 16 mV range, while 1.3 fF between the decision nodes alone gave -1.37 mV. Divided by OTA2's open-loop gain at the strobe (30 to 48) this is several tenths of a millivolt at the input, about half an LSB. Checked on copies of the tt trim run (extracted integ2, planted 5 mV, 2026-12-25): with the comparator's internal wiring capacitors removed the search found code 38 and left +0.40 mV against code 37 and -0.34 mV. Removing every clock coupling into the p/n pairs (15 capacitors, 143 fF) left code 37, and so did shielding cmpclk from o1p (11.7 fF), so neither was the cause. scripts/layout_integ2.py now routes the comparator's drain and decision pairs as matched pairs between vss shields: drains 118.3 and 118.5 fF, decisions 92.0 and 91.4 fF, area +0.5% (120187 um2). `signoff run signoff/integ2.toml` passed with it (DRC, LVS, spans 27.68, 24.15 and 28.79 mV). Over the 60 trim seeds (.ci/run of 2026-12-25) the trimmed offsets moved from -0.84 to 0.41 mV to -0.21 to 1.17 mV, so they now centre near +0.3 mV: a second bias of the other sign, which the comparator's had hidden. Its cause is not found.
-- The redraw first routed every p/n net of integ2 as a pair between vss shields, with the twin devices still placed in name order within their rows. That left p1eg into c2tp at 0.657 fF against 0.047 fF into c2tn, the clear lines 0.53 fF apart on o1 and v2, and 0.4 fF between the two sides of the comparator's latch (Magic's extraction, listed by scripts/couplings.py), because each twin faced different neighbours and the clear gates' two fingers put v2n on both outer strips. Twin devices now sit side by side with the p one flipped, a switch across a pair is drawn as two halves facing each other, and the latch's twins are named (hold and heldn, srm1 and srm2, cmp and cmpb). The clear lines were then still 0.066 fF apart, because the partner on the upper track had a stub one track longer beside each gate stub. Both partners' stubs now reach the upper track. On the extraction of commit c7d41d7, 0 of 284 pairs differ by more than 0.05 fF, and the worst is cmp and cmpb into the decision nodes at 0.049 fF.
-- The shields and the paired tracks cost wiring. Against the layout of commit 26adbd2, v2p and v2n carry 1239 fF against 960 and 980 fF, the C2 top plates 523 fF against 370 and 417 fF, o1p and o1n 351 fF against 306 and 283 fF, and the comparator's drains 206 fF against 119 fF. The partners now run side by side, so v2p to v2n rose from 162 to 507 fF, c2tp to c2tn from 75 to 232 fF and o1p to o1n from 83 to 161 fF. The block grew from 228.1 x 528.4 um to 245.2 x 611.1 um. With this layout the model bench at tt gave Q 4.019 and an f0 agreement of 0.014% (commit cbdf899), and the tt trim (planted 5 mV, nominal, with the cascoded bias core) found code 38 and left -0.27 mV, -0.24 mV on the 50 us ramp and 0.50 mV after the supply move (commit 6385502), where the bias core before its cascode had left 0.95 mV on the ramp (``signoff sim``, 2026-12-25).
+- The redraw first routed every p/n net of integ2 as a pair between vss shields, with the twin devices still placed in name order within their rows. That left p1eg into c2tp at 0.657 fF against 0.047 fF into c2tn, the clear lines 0.53 fF apart on o1 and v2, and 0.4 fF between the two sides of the comparator's latch (Magic's extraction, listed by scripts/couplings.py), because each twin faced different neighbours and the clear gates' two fingers put v2n on both outer strips. Twin devices now sit side by side with the p one flipped, a switch across a pair is drawn as two halves facing each other, and the latch's twins are named (hold and heldn, srm1 and srm2, cmp and cmpb). The clear lines were then still 0.066 fF apart, because the partner on the upper track had a stub one track longer beside each gate stub. Both partners' stubs now reach the upper track. On the extraction of commit c5d5f26, 0 of 284 pairs differ by more than 0.05 fF, and the worst is cmp and cmpb into the decision nodes at 0.049 fF.
+- The shields and the paired tracks cost wiring. Against the layout of commit 26adbd2, v2p and v2n carry 1250 fF against 960 and 980 fF, the C2 top plates 529 fF against 370 and 417 fF, o1p and o1n 353 fF against 306 and 283 fF, and the comparator's drains 208 fF against 119 fF. With the partners side by side, wgp to wgn, c2tp to c2tn and cbtp to cbtn together came to 0.69 pF (37, 75 and 136 fF before). In phase 1 these three join the two sides of OTA2's virtual ground, where a capacitance between the sides counts twice against C2's 1.75 pF in OTA2's noise gain, so the noise held on CB at the end of phase 1 rose from 1363 to 1805 uV2 and the estimate at tt from 489 to 515 nV/rtHz (.ci/run of commit c7d41d7). Copies of that tt noise run with the simulation netlist edited showed it: without the o1p to o1n coupling (161 fF) the estimate stayed at 515, without the three virtual-ground couplings it fell to 467, and with the old bias cell in place of the cascoded one it stayed at 515. Those three pairs now run with a vss shield between the partners as well, which leaves 0.5, 0.6 and 28 fF and gives 492 nV/rtHz at tt (``signoff sim``, commit c5d5f26). v2p to v2n (510 fF) and o1p to o1n (162 fF) stay side by side. The block grew from 228.1 x 528.4 um to 246.7 x 622.1 um. With the first version of this layout the model bench at tt gave Q 4.019 and an f0 agreement of 0.014% (commit cbdf899), and the tt trim (planted 5 mV, nominal, with the cascoded bias core) found code 38 and left -0.27 mV, -0.24 mV on the 50 us ramp and 0.50 mV after the supply move (commit 6385502), where the bias core before its cascode had left 0.95 mV on the ramp (``signoff sim``, 2026-12-25).
 - integ2 alone at code 32 (integ2_offset, tt, nominal, both with the bias core before its cascode) read -0.93 and -1.05 mV referred to V1 and an output common mode 8 and 44 mV below VCMO at 1.08 and 1.32 V on the layout of commit 26adbd2. On the redrawn layout it reads -0.22 and -0.23 mV and +10.5 and -11.9 mV, against -0.11 and -0.18 mV and +2.4 and -8.4 mV on the schematic.
-- The supply trunks were single 0.2 um Metal4 lines feeding 0.2 um Metal3 tracks. scripts/rails.py measured 203 ohm from the avdd pin to the far end of its farthest track and 308 ohm for vss on the layout of commit 26adbd2. The trunks are now 5 um wide and every supply track in a channel 1.2 um wide with a row of 24 vias at the trunk: 21.6 and 23.9 ohm, or 3.3 and 3.7 mV if integ2's whole 155 uA (integ2_offset at ff_hot) flowed to the far end.
+- The supply trunks were single 0.2 um Metal4 lines feeding 0.2 um Metal3 tracks. scripts/rails.py measured 203 ohm from the avdd pin to the far end of its farthest track and 308 ohm for vss on the layout of commit 26adbd2. The trunks are now 5 um wide and every supply track in a channel 1.2 um wide, with a row of 24 vias at the trunk: 21.7 and 24.1 ohm, or 3.4 and 3.7 mV if integ2's whole 155 uA (integ2_offset at ff_hot) flowed to the far end (commit c5d5f26).
+- With the cascoded bias core the operating point of the noise bench's phase decks failed at ss_cold: dynamic and true gmin stepping and source stepping failed and ngspice fell back to its transient op, which the bench refuses (.ci/run of commit c7d41d7). The bias cell alone converges there. The first operating point only seeds the nodesets of the noise runs, so it may now come from the transient op. The seeded run must still reach its operating point directly, and does with 1e13 ohm shunts on every node (``.options rshunt``), 10000 times the servos' 1e9 ohm. The estimate at tt is 491.742 nV/rtHz with the shunts and 491.741 without, and 362.9 at ss_cold (``signoff sim``, 2026-12-25).
 
 - The first pitch of the C2 and CB units, 14.5 um, left their Metal5 plates 0.44 um apart over 14 um, against 0.6 um beside two lines wider than 10 um (132 violations). Both the kit's deck and scripts/rules.py passed it, because they tested a wide line against all metal, where the coincident edges of two wide lines hide the pair. rules.py now also spaces wide lines among themselves and reports the 132. At a pitch of 14.7 um they clear. Taking the other device rows' width from the array then repacked every row, which moved o1p's wiring by +29 fF and o1n's by +13 fF and the drawn span at ff_hot from 28.8 to 18.0 mV (`signoff run signoff/integ2.toml`, V1-referred deck of 2026-12-24). The other rows now keep a width of their own, so only the array and its trunks move: spans 27.66, 24.14 and 28.77 mV with that deck, area +0.27%.
 
