@@ -171,7 +171,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - scripts/simnetlist.py drops every wiring capacitor under 0.5 fF, clock couplings too, and merging fingers moves junction area between nets.
      - Couplings from integ2's clock and logic nets (its logic ports and the gates that they drive) into o1, wg, c2t, c2b, v2, OTA2's cmref and the comparator's front end are kept at any size, as are C2's bottom-plate couplings onto its top plates. Merged devices carry the junction area and perimeter that Magic extracted on each net, summed per net because fingers swap drain and source. OTA2's pair keeps its instance names (RW8).
-     - The script prints each net's wiring, junction area and perimeter against Magic's and fails if a junction moves by more than 0.1%: none moves (v2p +19.5%, vcmo +36%, c2bp and c2bn -22% before). 1073 of 3010 wiring capacitors kept, 484 of them under 0.5 fF. pytest: a merge across swapped drain and source, a 0.1 fF clock coupling kept and a quiet one dropped, garbled and missing input. integ2_trim at tt: span 21.915 against 21.916 mV, 148848 against 149438 iterations. The 60 trim seeds on the mended netlist are not run yet (pending, integ2_redraw).
+     - The script prints each net's wiring, junction area and perimeter against Magic's and fails if a junction moves by more than 0.1%: none moves (v2p +19.5%, vcmo +36%, c2bp and c2bn -22% before). 1073 of 3010 wiring capacitors kept, 484 of them under 0.5 fF. pytest: a merge across swapped drain and source, a 0.1 fF clock coupling kept and a quiet one dropped, garbled and missing input. integ2_trim at tt: span 21.915 against 21.916 mV, 148848 against 149438 iterations. On the redrawn integ2 (commit a01ddb1) the script keeps 1129 wiring capacitors (582 of them under 0.5 fF) and 14.54 of 14.65 pF, every net's junctions equal Magic's, and the 60 trim seeds all end (.ci/run of commit a01ddb1): -0.30 to 0.36, -0.31 to 0.40 and -0.34 to 0.44 mV at -40, 27 and 85 C, means +0.02, 0.00 and +0.02 mV, where the layout before the redraw left 57 that ended at -0.37 to 0.34 mV and 3 stops (.ci/run of commit 2f46c20).
    * - RW6
      - serious
      - Trim seeds stop with 'timestep too small' in the supply ramp at -40 C (seed 15 in the review's repeat, seed 2 of an eight-seed set with xtrtol = 7 at 0.621121 us).
@@ -186,7 +186,7 @@ The plan was reviewed before design by reading and hand calculation, against the
      - serious
      - The 0.3 uA current plant at o1p/o1n is not 5 mV at the input (5.59 mV at ss_cold, 4.46 mV at ff_hot) and shrinks as avdd rises. The DAC LSB follows the core current (+6.7 to +10.2% from 1.08 to 1.32 V).
      - The plant is a +5 mV delvto on OTA2's pair device on o1p. scripts/simnetlist.py names the merged pair devices xota.xpairp and xota.xpairn, so the same alter reaches the extracted integ2. The bias core's degenerated device and its PMOS mirror are cascoded (design notes, Bias).
-     - trim at tt with and without the plant (extracted): code 38 against 31, 7 LSB against 7.1 expected from the 21.9 mV span, untrimmed -4.86 against +0.16 mV. Own rows at OTA2's input: slow ramp 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot, supply move 0.58, 0.20 and 0.49 mV (.ci/run of commit 7e4a2f9). bias_supply: core current +0.39, +0.40 and +0.38% from 1.08 to 1.32 V at tt, ss_cold and ff_hot; trimdac at both supplies: LSB +2.4, +3.1 and +1.9%, against +8.3, +10.2 and +6.7%.
+     - trim at tt with and without the plant (extracted): code 38 against 31, 7 LSB against 7.1 expected from the 21.9 mV span, untrimmed -4.86 against +0.16 mV. Own rows at OTA2's input: slow ramp 0.90, -0.27 and 0.27 mV at tt, ss_cold and ff_hot, supply move 0.58, 0.20 and 0.49 mV (.ci/run of commit 7e4a2f9). bias_supply: core current +0.39, +0.40 and +0.38% from 1.08 to 1.32 V at tt, ss_cold and ff_hot; trimdac at both supplies: LSB +2.4, +3.1 and +1.9%, against +8.3, +10.2 and +6.7% (``signoff sim``, schematic); the LSB's remaining change is listed (rw8_lsb). With the cascoded core and the redrawn integ2 (.ci/run of commit a01ddb1): supply move 0.50, 0.14 and 0.42 mV and slow ramp -0.24, 0.00 and 0.43 mV at tt, ss_cold and ff_hot, read at OTA2's input; start-up 2.02, 2.05 and 2.01 us.
    * - RW9
      - minor
      - The trim record held 5.4 us after done and 5.5 us after the override, and one whole run took 22500 s of ngspice time.

@@ -20,7 +20,7 @@ In each bit the trial code is applied in phi1 of the first cycle, and OTA2 is cl
 
 ![trim search](trim_search.png)
 
-The plot shows the search at tt with a planted 5 mV (trim bench, .ci/run of commit 2f46c20, integ2 extracted). The short spikes in the code are instants at which the six trim lines change a little apart. At 20.7 us the bench forces code 32 to read the offset before trim.
+The plot shows the search at tt with a planted 5 mV (trim bench, .ci/run of commit a01ddb1, integ2 extracted). The short spikes in the code are instants at which the six trim lines change a little apart. At 20.7 us the bench forces code 32 to read the offset before trim.
 
 ### Supplies and enable
 
@@ -56,46 +56,48 @@ The transistor cell `pritone` (cells/pritone.spice) holds the analog part. The c
 
 ## Characteristics
 
-Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst case), ff_hot (ff, 1.32 V, 85 C, best case). Every transistor figure below comes from the .ci/run of commit 2f46c20 on a clean clone (2026-12-25), in which signoff/pritone.toml ended SIGNOFF OPEN and signoff/integ2.toml SIGNOFF PASS. "Extracted" means that the bench simulates integ2 from its extracted netlist and the rest as schematic. The model's figures are computed by the model bench from block simulations at the same corner in the same run. Noise figures are estimates.
+Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst case), ff_hot (ff, 1.32 V, 85 C, best case). Every transistor figure below comes from the .ci/run of commit a01ddb1 on a clean clone (2026-12-25), in which signoff/pritone.toml ended SIGNOFF OPEN and signoff/integ2.toml SIGNOFF PASS. "Extracted" means that the bench simulates integ2 from its extracted netlist and the rest as schematic. The model's figures are computed by the model bench from block simulations at the same corner in the same run. Noise figures are estimates.
 
 | figure | limit | tt | ss_cold | ff_hot | margin | netlist | bench |
 |---|---|---|---|---|---|---|---|
-| centre frequency, ring after a step, corrected for Q (kHz) | 31.36 to 32.64 | 32.07 | 32.04 | 32.07 | 0.57 kHz | extracted | ring |
+| centre frequency, ring after a step, corrected for Q (kHz) | 31.36 to 32.64 | 31.99 | 31.94 | 31.99 | 0.58 kHz | extracted | ring |
 | Q, ring of the model | 3.6 to 4.4 | 4.02 | 4.02 | 4.02 | 0.38 | model | model |
-| Q of the transistor ring, printed | | 3.96 | 3.97 | 3.95 | | extracted | ring |
-| model centre frequency against the transistors' (%) | -1 to 1 | -0.24 | -0.13 | -0.25 | 0.75% | model | model |
+| Q of the transistor ring, printed | | 4.02 | 4.03 | 4.02 | | extracted | ring |
+| model centre frequency against the transistors' (%) | -1 to 1 | 0.01 | 0.17 | 0.01 | 0.83% | model | model |
 | THD at 0.6 Vpp differential output, 32 kHz (dBc) | at most -55, stretch -65 at tt | -128.1 | -123.0 | -127.8 | 68.0 dB | model | model |
-| THD of the transistor tone with the filter's ring fitted out, printed (dBc) | | -93.4 | | | | extracted | tone |
-| input-referred noise at 32 kHz, estimate (nV/rtHz) | at most 500, stretch 300 | 489 | 356 | 585 | missed by 85 at ff_hot | estimate | noise |
-| gain at 32 kHz for 0.6 Vpp output (dB) | 11 to 13, tt | 11.91 | | | 0.91 dB | extracted | tone |
-| supply current while filtering (uA) | at most 280, tt | 240.3 | | | 39.7 uA | extracted | tone |
-| OTA2 offset after trim, 20 seeds at 1.08 V each at -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | | | | missed: 3 of 60 runs stop in ngspice | extracted | trim |
-| the same, the 57 runs that end (mV) | | | | | -0.29 to 0.23 at -40 C, -0.37 to 0.26 at 27 C, -0.27 to 0.34 at 85 C | extracted | trim |
-| OTA2 offset before trim, same runs, printed (mV) | | | | | -5.95 to -3.57 | extracted | trim |
-| calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 | 16.6 | 15.6 | 8.4 us | extracted | trim |
-| trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.5 | 19.9 | 22.9 | 3.9 mV | schematic | trimdac |
-| trim span of the drawn integ2 alone, input-referred (mV) | at least 16 | 21.9 | 19.5 | 22.1 | 3.5 mV | extracted | integ2_trim |
-| OTA1 unity-gain bandwidth (MHz) | at least 5 | 8.1 | 13.3 | 6.4 | 1.4 MHz | schematic | ota_ac |
-| OTA2 unity-gain bandwidth (MHz) | at least 5 | 12.3 | 22.4 | 8.9 | 3.9 MHz | schematic | ota_ac |
+| THD of the transistor tone with the filter's ring fitted out, printed (dBc) | | -94.3 | | | | extracted | tone |
+| input-referred noise at 32 kHz, estimate (nV/rtHz) | at most 500, stretch 300 | 492 | 363 | 585 | missed by 85 at ff_hot | estimate | noise |
+| gain at 32 kHz for 0.6 Vpp output (dB) | 11 to 13, tt | 12.07 | | | 0.93 dB | extracted | tone |
+| supply current while filtering (uA) | at most 280, tt | 248.4 | | | 31.6 uA | extracted | tone |
+| OTA2 offset after trim, 20 seeds at 1.08 V each at -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | | | | -0.30 to 0.36 at -40 C, -0.31 to 0.40 at 27 C, -0.34 to 0.44 at 85 C; 0.56 mV | extracted | trim |
+| OTA2 offset before trim, same runs, printed (mV) | | | | | -5.94 to -3.71 | extracted | trim |
+| calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 | 16.6 | 16.6 | 8.4 us | extracted | trim |
+| trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.6 | 20.8 | 22.4 | 4.8 mV | schematic | trimdac |
+| trim span of the drawn integ2 alone, input-referred (mV) | at least 16 | 21.8 | 20.0 | 21.6 | 4.0 mV | extracted | integ2_trim |
+| OTA1 unity-gain bandwidth (MHz) | at least 5 | 8.1 | 13.4 | 6.4 | 1.4 MHz | schematic | ota_ac |
+| OTA2 unity-gain bandwidth (MHz) | at least 5 | 12.3 | 22.9 | 8.9 | 3.9 MHz | schematic | ota_ac |
 | OTA1 differential phase margin (deg) | at least 60 | 80.5 | 93.9 | 67.8 | 7.8 deg | schematic | ota_ac |
-| OTA2 differential phase margin (deg) | at least 60 | 95.4 | 99.4 | 84.4 | 24.4 deg | schematic | ota_ac |
-| OTA1, OTA2 common-mode phase margin (deg) | at least 45 | 76.3, 87.0 | 81.7, 90.7 | 71.5, 83.5 | 26.5 deg | schematic | ota_ac |
+| OTA2 differential phase margin (deg) | at least 60 | 95.4 | 99.1 | 84.4 | 24.4 deg | schematic | ota_ac |
+| OTA1, OTA2 common-mode phase margin (deg) | at least 45 | 76.3, 87.0 | 83.5, 102.9 | 71.5, 83.5 | 26.5 deg | schematic | ota_ac |
 | switch residue, rising and falling steps (%) | at most 0.05 | 8.5e-6, 4.7e-6 | 2.9e-6, 2.9e-6 | 2.6e-5, 4.3e-5 | met | schematic | tgate |
-| bias start-up to 2% (us) | at most 10 | 1.91 | 2.00 | 1.90 | 8.0 us | schematic | startup |
+| bias start-up to 2% (us) | at most 10 | 2.02 | 2.05 | 2.01 | 7.9 us | schematic | startup |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met | RTL | logic |
 | setup and hold slack of the routed logic, slow and fast library corners (ns) | at least 0 | | | | 4.280, 0.341 slow; 4.586, 0.113 fast | routed | flow |
 | routing violations | 0 | 0 | | | met | routed | flow |
-| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.021 | 0.038 | 0.022 | 5.0 mV | extracted | reset |
-| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row) | -0.33 | -0.29 | -0.22 | 0.67 mV | extracted | trim_filter |
-| OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | 0.90 | -0.27 | 0.27 | 0.10 mV | extracted | trim |
-| OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row) | 0.58 | 0.20 | 0.49 | 0.42 mV | extracted | trim |
-| trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 18.25 to 26.33 | | | 2.25 mV | schematic | trimdac |
-| trim step across codes 15, 31 and 47, 20 seeds at tt (LSB) | 0.5 to 1.5 (own rows) | 0.83 to 1.07, 0.61 to 1.17, 0.83 to 1.07 | | | 0.11 LSB | schematic | trimdac |
-| filter output offset, ring and whole-filter trim, printed (mV) | | 0.16, 0.17 | 0.72, 0.11 | 1.24, 0.44 | | extracted | ring, trim_filter |
+| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.034 | 0.058 | 0.015 | 4.9 mV | extracted | reset |
+| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row) | -0.28 | -0.02 | -0.28 | 0.72 mV | extracted | trim_filter |
+| OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | -0.24 | 0.00 | 0.43 | 0.57 mV | extracted | trim |
+| OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row) | 0.50 | 0.14 | 0.42 | 0.50 mV | extracted | trim |
+| trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 19.82 to 27.82 | | | 3.82 mV | schematic | trimdac |
+| trim step across codes 15, 31 and 47, 20 seeds at tt (LSB) | 0.5 to 1.5 (own rows) | 0.87 to 1.10, 0.71 to 1.17, 0.87 to 1.10 | | | 0.21 LSB | schematic | trimdac |
+| filter output offset, ring and whole-filter trim, printed (mV) | | -0.20, -0.41 | 0.58, -0.12 | -0.20, -0.40 | | extracted | ring, trim_filter |
 | comparator offset, sigma of 20 seeds, printed (mV) | | 2.21 | | | | schematic | strongarm_offset |
 | integ2 DRC, LVS | 0 errors, match | | | | 0 errors, 356 devices and 30 ports match | layout | signoff/integ2.toml |
+| clock and logic couplings into integ2's sensitive nets, p side against n side | within 0.05 fF (own gate) | | | | 0 of 284 pairs over, worst 0.049 fF | extracted | scripts/couplings.py |
+| integ2 alone at code 32: offset referred to V1, OTA2's output common mode against VCMO, supply current (mV, mV, uA); tt at 1.08 and 1.32 V, ff_hot | printed | -0.20, +10.2, 104 at 1.08 V; -0.20, -14.2, 114 at 1.32 V | | -0.22, -22.2, 155 | | extracted | integ2_offset (``signoff sim``, commit c5d5f26) |
+| bias core current from 1.08 to 1.32 V (%) | printed | +0.39 | +0.40 | +0.38 | | schematic | bias_supply (``signoff sim``) |
 
-offset_trimmed misses because seeds 12 at -40 C, 14 at 27 C and 7 at 85 C stop in ngspice with "timestep too small" (design notes, Simulator stops). The noise estimate misses at ff_hot (design notes, Noise).
+Every one of the 60 trim runs ends. Before integ2 was redrawn and the bias core cascoded, three of them stopped in ngspice with "timestep too small", whose cause is not fixed (design notes, Simulator stops). The noise estimate misses at ff_hot (design notes, Noise).
 
 ![ring after release at the three corners](ring.png)
 
@@ -115,14 +117,14 @@ The capacitor units come from scripts/capunits.py, which also types out the arra
 |---|---|---|---|
 | Q | 4.019 | 4.020 | 4.018 |
 | f0 (kHz) | 31.994 | 31.994 | 31.993 |
-| f0 of the model's 32-sample transistor ring (kHz) | 32.070 | 32.037 | 32.073 |
-| f0 error (%) | -0.24 | -0.13 | -0.25 |
+| f0 of the model's 32-sample transistor ring (kHz) | 31.990 | 31.939 | 31.990 |
+| f0 error (%) | 0.01 | 0.17 | 0.01 |
 | THD at 0.6 Vpp (dBc) | -128.1 | -123.0 | -127.8 |
 | OTA1, OTA2 gain at zero output, from the dc sweep (dB) | 81.5, 79.6 | 82.7, 81.3 | 79.9, 77.6 |
 
-The 32-sample transistor ring is the start of the ring bench's own record (the same deck, the same largest step), and its f0 lies within 0.01% of the 250-sample ring at every corner (32.070 against 32.068, 32.037 against 32.040, 32.073 against 32.072 kHz). It takes 348 to 367 s of ngspice time and 59000 timepoints a corner, against 2047 s and 303000 for the ring bench at tt.
+The 32-sample transistor ring is the start of the ring bench's own record (the same deck, the same largest step), and its f0 lies within 0.01% of the 250-sample ring at every corner (31.990 against 31.990, 31.939 against 31.937, 31.990 against 31.990 kHz). It takes 386 to 398 s of ngspice time and 59000 timepoints a corner, against 2245 s and 303000 for the ring bench at tt.
 
-The model carries only the OTAs' static transfer as a nonlinearity, so its THD is far below the transistors'. The transfer is taken with each OTA's output common mode held at VCMO by the sweep's servo. In the filter V1's common mode sits within 9 mV of VCMO at tt (copies of the whole-filter trim, 2026-12-25). The tone bench at tt gives -93 dBc with the filter's own ring fitted out, which is the switches' and settling's share as well.
+The model carries only the OTAs' static transfer as a nonlinearity, so its THD is far below the transistors'. The transfer is taken with each OTA's output common mode held at VCMO by the sweep's servo. In the filter V1's common mode sits within 9 mV of VCMO at tt (copies of the whole-filter trim, 2026-12-25). The tone bench at tt gives -94 dBc with the filter's own ring fitted out, which is the switches' and settling's share as well.
 
 ![frequency response](response.png)
 
@@ -135,14 +137,14 @@ ngspice has no periodic noise analysis, so the input-referred noise is an estima
 | source | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Cin, end of phi1 (uV^2) | 4044 | 3220 | 4755 |
-| Cd, end of phi1 (uV^2) | 25874 | 15337 | 34473 |
-| C3, end of phi1 (uV^2) | 21154 | 8561 | 29640 |
-| CA, end of phi2 (uV^2) | 1242 | 600 | 1837 |
-| C2, end of phi2 (uV^2) | 4710 | 3306 | 6014 |
-| CB, end of phi1 (uV^2) | 1363 | 760 | 2026 |
-| OTA1 and OTA2 flicker at 32 kHz, input-referred (nV/rtHz) | 36, 27 | 32, 24 | 39, 29 |
-| input-referred at 32 kHz, record (nV/rtHz) | 489 | 356 | 585 |
-| input-referred at 32 kHz, closed form (nV/rtHz) | 479 | 344 | 575 |
+| Cd, end of phi1 (uV^2) | 25198 | 15302 | 33102 |
+| C3, end of phi1 (uV^2) | 20549 | 8861 | 27994 |
+| CA, end of phi2 (uV^2) | 1231 | 600 | 1798 |
+| C2, end of phi2 (uV^2) | 4523 | 3167 | 5770 |
+| CB, end of phi1 (uV^2) | 1451 | 833 | 2128 |
+| OTA1 and OTA2 flicker at 32 kHz, input-referred (nV/rtHz) | 36, 27 | 32, 25 | 39, 29 |
+| input-referred at 32 kHz, record (nV/rtHz) | 492 | 363 | 585 |
+| input-referred at 32 kHz, closed form (nV/rtHz) | 482 | 352 | 574 |
 
 The record scatters by about 5% (one standard deviation over seeds) about the closed form of the same sources, which the bench prints beside it. The noise held on CA at the end of phi2 and on CB at the end of phi1 dominates, and both come mostly from the OTAs over their closed-loop bandwidth. The estimate misses the 500 nV/rtHz limit at ff_hot (design notes, Noise).
 

@@ -103,7 +103,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Trimmed offset
 
-offset_trimmed (60 seeds at 1.08 V and -40, 27 and 85 C, planted 5 mV, integ2 extracted) has missed in every whole run. The attempts, each with its run:
+offset_trimmed (60 seeds at 1.08 V and -40, 27 and 85 C, planted 5 mV, integ2 extracted) missed in every whole run before integ2 was redrawn balanced. The attempts, each with its run:
 
 1. cshunt = 1e-16 against the stops in the supply ramp (whole runs of 2026-12-24): the stops moved to other seeds and instants. Best figure of this design, .ci/run of 2026-12-24 (commit 69aa27a): 57 of 60 seeds within -1.005 to 0.41 mV, seed 12 at 27 C at -1.005 mV, seeds 2 and 13 at -40 C stopped.
 2. Every p/n pair of integ2 routed as a matched pair (2026-12-24, not taken): code 38 at tt instead of 37, +0.49 mV, 13% more area (see Drawn integ2).
@@ -115,6 +115,7 @@ The +0.3 mV centre of attempt 3 was in V1's level, not at OTA2's input: read at 
 
 The same 60 seeds on the schematic integ2 (`signoff sim signoff/pritone.toml trim --corner tt --schematic`, 2026-12-25, after the .ci/run) trim to -0.27 to 0.35, -0.44 to 0.46 and -0.28 to 0.37 mV at -40, 27 and 85 C, centred within 0.08 mV of zero, and seed 1 at -40 C stops at 0.654 us. So the +0.3 mV centre comes from the drawn integ2's wiring outside the comparator, and the trim itself meets the row on the schematic wherever ngspice runs through.
 
+With integ2 redrawn balanced and the bias core cascoded, every one of the 60 runs ended in two whole runs (.ci/runs of commits c7d41d7 and c5d5f26), and the row is met: -0.30 to 0.36, -0.31 to 0.40 and -0.34 to 0.44 mV at -40, 27 and 85 C, means +0.02, 0.00 and +0.02 mV (.ci/run of commit c5d5f26). The cause of the earlier stops (Simulator stops) is not fixed, so a netlist that changes the low-supply steps may bring them back.
 
 ## Model
 
