@@ -99,10 +99,10 @@ def main(argv=None):
         for aggressor, victim, value in single:
             print(f"{aggressor:<14} {victim:<16} {value * 1e15:8.3f}")
 
-    over = sum(1 for pair in paired if pair[2] > BOUND and not CODE.fullmatch(pair[0][0]))
+    bounded = [pair[2] for pair in paired if not CODE.fullmatch(pair[0][0])]
+    over = sum(1 for difference in bounded if difference > BOUND)
     print(f"\nbound_ff = {BOUND * 1e15:g}")
     print(f"pairs = {len(paired)}")
-    bounded = [pair[2] for pair in paired if not CODE.fullmatch(pair[0][0])]
     print(f"worst_pair_ff = {max(bounded) * 1e15:.3f}")
     print(f"pairs_over = {over}")
     return 1 if over else 0

@@ -351,6 +351,16 @@ def swap(net):
     return prefix + "/" * bool(prefix) + other if other else net
 
 
+def swapped_nets(device, nets):
+    """The device's nets with each p/n net that has a twin among nets replaced by it."""
+    return [swap(net) if swap(net) in nets else net for net in device["nets"]]
+
+
+def turned(terminals):
+    """Drain and source exchanged (a two-terminal device's ends)."""
+    return terminals[:3][::-1] + terminals[3:]
+
+
 def side_of(net):
     return twin_leaf(net.rpartition("/")[2])[1]
 
@@ -358,7 +368,6 @@ def side_of(net):
 def find_twins(devices):
     """Device name -> its p/n twin: same kind and size, every net swapped, drain and source either way."""
     nets = {net for device in devices for net in device["nets"]}
-    swapped = lambda net: swap(net) if swap(net) in nets else net
     size = lambda device: tuple(sorted((key, value) for key, value in device.items() if key not in ("name", "nets")))
     index = {}
     for device in devices:
@@ -366,10 +375,10 @@ def find_twins(devices):
         index.setdefault((size(device), tuple(terminals)), []).append(device["name"])
     twins = {}
     for device in devices:
-        terminals = [swapped(net) for net in device["nets"]]
-        if terminals == device["nets"] or terminals[:3][::-1] + terminals[3:] == device["nets"]:
+        terminals = swapped_nets(device, nets)
+        if device["nets"] in (terminals, turned(terminals)):
             continue
-        candidates = index.get((size(device), tuple(terminals)), []) + index.get((size(device), tuple(terminals[:3][::-1] + terminals[3:])), [])
+        candidates = index.get((size(device), tuple(terminals)), []) + index.get((size(device), tuple(turned(terminals))), [])
         candidates = [name for name in candidates if name != device["name"] and name not in twins]
         if candidates and device["name"] not in twins:
             twins[device["name"]], twins[candidates[0]] = candidates[0], device["name"]
@@ -452,7 +461,7 @@ def main(gds_path, png_path):
     runs = {}
     for device in rest:
         other = twins.get(device["name"])
-        swapped = [swap(net) if swap(net) in nets else net for net in device["nets"]]
+        swapped = swapped_nets(device, nets)
         if other is not None and leaning(device) > leaning(by_name[other]):
             key = (*min(order(device), order(by_name[other])), "twins")
             runs.setdefault(key, []).append((device, by_name[other]))
@@ -461,8 +470,7 @@ def main(gds_path, png_path):
         elif other is None and swapped != device["nets"] and int(device.get("ng", 1)) % 2 == 0:
             fingers = int(device["ng"]) // 2
             half = {**device, "ng": fingers, "w": device["w"] / 2}
-            turned = {**half, "nets": [device["nets"][2], device["nets"][1], device["nets"][0], *device["nets"][3:]]}
-            runs.setdefault((*order(device), "twins"), []).append((half, turned))
+            runs.setdefault((*order(device), "twins"), []).append((half, {**half, "nets": turned(device["nets"])}))
         elif other is None:
             runs.setdefault((*order(device), "alone"), []).append(device)
     tiles = []
@@ -571,8 +579,9 @@ def main(gds_path, png_path):
     # tracks and stubs
     spans = {}
 
-    def reach(net, track):
-        if net in RAILS:
+    # a shield track is 0.2 um wide, so it meets even the ground trunk with a single via
+    def reach(net, track, wide=True):
+        if wide and net in RAILS:
             for dx in range(-width(net) // 2 + 400, width(net) // 2 - 399, 600):
                 for dy in (-450, 0, 450):
                     drawing.square("Via3", trunks[net] + dx, track + dy, VIA // 2)
@@ -602,9 +611,7 @@ def main(gds_path, png_path):
             guards = [(kind, net) for net in bordering for kind in ("middle", "shield") if (kind, net) in trunks]
             ends = [trunks[ground] + 300] + [reach_end(name) for name in guards] + [reach_end(partner[net]) for net in bordering if partner[net] in trunks]
             drawing.box("Metal3", min(xs) - 300, track - TRACK_WIDTH // 2, max(max(xs) + 300, max(ends)), track + TRACK_WIDTH // 2)
-            drawing.square("Via3", trunks[ground], track, VIA // 2)
-            low, high = spans.get(ground, (track, track))
-            spans[ground] = (min(low, track), max(high, track))
+            reach(ground, track, wide=False)
             for name in guards:
                 reach(name, track)
 

@@ -13,7 +13,7 @@ def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
 
-def rail(layout, cell, net):
+def rail(layout, cell, net, layers):
     """Resistance from the pin along the trunk and out to the far end of each channel track it feeds."""
     pins = []
     shapes = cell.begin_shapes_rec(layout.layer(*LAYERS["Metal4.pin"]))
@@ -24,20 +24,18 @@ def rail(layout, cell, net):
     if not pins:
         raise SystemExit(f"rails: no Metal4 pin labelled {net}")
     point = pins[0]
-    metal4 = region(layout, cell, "Metal4")
+    metal4 = layers["Metal4"]
     trunk = [polygon for polygon in metal4.each() if polygon.inside(point) or polygon.bbox().contains(point)]
     if len(trunk) != 1:
         raise SystemExit(f"rails: the pin of {net} lies on {len(trunk)} Metal4 shapes")
     trunk = trunk[0].bbox()
-    vias = region(layout, cell, "Via3") & db.Region(trunk)
-    metal3 = region(layout, cell, "Metal3")
+    every, below = layers["Via3"], layers["Via2"]
+    vias = every & db.Region(trunk)
     rows = []
-    below = region(layout, cell, "Via2")
-    every = region(layout, cell, "Via3")
 
     # a track that reaches no device pin, such as a shield, carries no current
     stubs = db.Region([polygon for polygon in metal4.each() if polygon.bbox().height() < 20000])
-    for track in metal3.interacting(vias).each():
+    for track in layers["Metal3"].interacting(vias).each():
         box = track.bbox()
         landing = db.Region(track)
         if (below & landing).is_empty() and stubs.interacting(every & landing).is_empty():
@@ -63,8 +61,9 @@ def main():
     except RuntimeError as error:
         raise SystemExit(f"rails: {error}")
     cell = layout.top_cell()
+    layers = {name: region(layout, cell, name) for name in ("Via2", "Metal3", "Via3", "Metal4")}
     for net in args.nets.split(","):
-        trunk, rows = rail(layout, cell, net)
+        trunk, rows = rail(layout, cell, net, layers)
         worst = max(rows, key=lambda row: row[0])
         print(f"{net}: trunk {trunk.width() / 1000:.1f} x {trunk.height() / 1000:.1f} um, {len(rows)} tracks to devices; "
               f"far end {worst[0]:.1f} ohm (trunk {worst[1]:.1f} ohm, {worst[2]} vias, "
