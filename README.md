@@ -62,7 +62,7 @@ integ2 is drawn balanced: each device with a p/n twin sits beside its twin with 
 
 OTA1 runs at three times the pair current of OTA2 with 6 pF of Miller capacitance, because the per-phase noise estimate showed the noise that CA holds at the end of phi2 to come mostly from OTA1. This lowered the estimate at ff_hot from 666 to 575 nV/rtHz (closed form of the per-phase sources) and raised the supply current from 218 to 240 uA; the cascoded bias core adds 8 uA more. A larger Miller capacitor on OTA2 lowered the estimate further, to 530 nV/rtHz at ff_hot, but slowed OTA2 so far that the trim on a 50 us ramp at ss_cold missed (4.96 mV in the .ci/run of commit e60318e, 66 minutes), so it was taken back (doc/design_notes.md, Noise).
 
-The whole `.ci/run` of commit a01ddb1 took 57 minutes of wall time (3398 s) on 8 cores. Its 137 deck runs add up to 20608 s of ngspice time (scripts/runcost.py, elapsed time of each single-threaded run while the two configurations shared the cores): 6818 s for the three rings, 1406 s for the tone, 9320 s for the 69 trim runs, 500 s for the three whole-filter trim runs and 1159 s for integ2_trim. runcost.py reads the run.log of deck benches only, so the command benches are not in that sum: the model bench's three 32-sample rings took 386 to 398 s each, its fault run about 362 s a ring where the ring could be fitted, and the noise bench 18 to 186 s a corner (at ss_cold its seed operating point takes ngspice's transient op), about 2200 s in all. The two `.ci/run`s before it, on the way to this layout, took 56 minutes (3369 s, commit c7d41d7) and 61 minutes (3653 s, commit c5d5f26, with up to three integ2_offset runs of `signoff sim` sharing the machine during its first ten minutes). The `.ci/run` of commit 2f46c20, before integ2 was redrawn, took 51 minutes (3041 s).
+The whole `.ci/run` of commit a01ddb1 took 57 minutes of wall time (3398 s) on 8 cores. Its 137 deck runs add up to 20608 s of ngspice time (scripts/runcost.py, elapsed time of each single-threaded run while the two configurations shared the cores): 6818 s for the three rings, 1406 s for the tone, 9320 s for the 69 trim runs, 500 s for the three whole-filter trim runs and 1159 s for integ2_trim. runcost.py reads the run.log of deck benches only, so the command benches are not in that sum: the model bench's three 32-sample rings took 386 to 398 s each, its fault run about 362 s a ring where the ring could be fitted, and the noise bench 18 to 186 s a corner (at ss_cold its seed operating point takes ngspice's transient op), about 2200 s in all. The `.ci/run` of commit c8fe8ca, which only restructures the layout, coupling and rail scripts with the same GDS, extraction and figures, took 57 minutes (3423 s), with every figure of signoff/pritone.toml equal to this run's. The two `.ci/run`s before a01ddb1, on the way to this layout, took 56 minutes (3369 s, commit c7d41d7) and 61 minutes (3653 s, commit c5d5f26, with up to three integ2_offset runs of `signoff sim` sharing the machine during its first ten minutes). The `.ci/run` of commit 2f46c20, before integ2 was redrawn, took 51 minutes (3041 s).
 
 Not met, and so on the pending list: the noise estimate at ff_hot (three recorded attempts in doc/design_notes.md, Noise). Every one of the 60 trim runs ended in this run and in the one of commit c5d5f26, against three that stopped in ngspice before the redraw; the cause of those stops (the kit's compiled PSP model has no Newton limiting, and ngspice retries a diverged step from its diverged iterate, doc/design_notes.md, Simulator stops) is not fixed and stays listed (rv2_cause). The layout fault (a Metal1 gate pad under the minimum area) is caught by drc. The circuit faults are a nulling resistor drawn ten times wide, caught by OTA1's phase margin, and first-stage loads at a tenth of their length, caught by the model's Q (3.48 at tt and 0.44 at ff_hot in that run), and the logic fault is a clear raised only once, caught by the self-checking bench.
 
