@@ -9,16 +9,19 @@ noise_phase2: phi2 equivalent of the filter, ota1 integrating, c2 reset, ota2 ho
 .control
 set wr_singlescale
 set wr_vecnames
+set filetype=binary
 op
 wrdata levels_2.txt v(outp) v(outn) v(v2p) v(v2n) v(vcm) v(vcmi) v(xint1.vgp) v(xint1.vgn) v(xint2.wgp) v(xint2.wgn)
 
-* held at the end of phi2
-noise v(ca) vreference dec 40 1k 100g
+* held at the end of phi2, with one density per device (points per summary 1)
+noise v(ca) vreference dec 40 1k 100g 1
 setplot noise1
 wrdata ca_2.txt onoise_spectrum
-noise v(c2) vreference dec 40 1k 100g
+write ca_2_devices.raw
+noise v(c2) vreference dec 40 1k 100g 1
 setplot noise3
 wrdata c2_2.txt onoise_spectrum
+write c2_2_devices.raw
 
 * ota1 integrating: its virtual ground for the continuous flicker term
 noise v(ground1) vreference dec 40 1k 100g

@@ -23,8 +23,8 @@ ibias2 ib2 0 10u
 
 * ota1: ca feedback, cin + cd + c3 on the input node, 7.3 pF load with the pad
 xota1 g1p g1n out1p out1n f1p f1n cmfb1 ib1 vcmo phi1 phi1b phi2 phi2b avdd 0 ota
-+ pairw={ota1_pairw} loadw={ota1_loadw} tailw={ota1_tailw} millerside={ota1_miller} nulll={ota1_null}
-+ loadng={ota1_loadng} tailng={ota1_tailng}
++ pairw={ota1_pairw} pairng={ota1_pairng} loadw={ota1_loadw} tailw={ota1_tailw} millerside={ota1_miller}
++ nulll={ota1_null} loadng={ota1_loadng} tailng={ota1_tailng}
 vprobe1p g1p x1p dc 0 ac 0
 vprobe1n g1n x1n dc 0 ac 0 180
 iinject1p 0 x1p dc 0 ac 0

@@ -1,8 +1,9 @@
-* ota1 sizes, shared with the ota benches: three times the pair current of ota2 and 6 pF of miller capacitance,
+* ota1 sizes, shared with the ota benches: 1.5 times the pair current of ota2 and 6 pF of miller capacitance,
 * because the noise that ca holds at the end of phi2 falls with the miller capacitance at the same bandwidth.
 * the shorter nulling resistor keeps the zero near 8 mhz. tail and load fingers keep the width of their
 * mirrors' diodes: wider fingers shifted the current ratios and put v1's common mode 140 mv high
-.param ota1_pairw=150u ota1_loadw=96u ota1_tailw=30u ota1_miller=63.2u ota1_null=20.4u ota1_loadng=12 ota1_tailng=6
+.param ota1_pairw=150u ota1_pairng=10 ota1_loadw=96u ota1_tailw=30u ota1_miller=63.2u ota1_null=20.4u
++ ota1_loadng=12 ota1_tailng=6
 
 .subckt integ1 inp inn v2p v2n outp outn vcmo vcmi ib rst phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb avdd vss
 * junction areas: as=0 lets the kit compute them from w and ng
@@ -33,8 +34,8 @@ xg2in p2g p2gb vss vss sg13_lv_nmos w=2u l=0.13u
 
 * ota1
 xota vgp vgn outp outn o1p o1n cmfb ib vcmo phi1 phi1b phi2 phi2b avdd vss ota
-+ pairw={ota1_pairw} loadw={ota1_loadw} tailw={ota1_tailw} millerside={ota1_miller} nulll={ota1_null}
-+ loadng={ota1_loadng} tailng={ota1_tailng}
++ pairw={ota1_pairw} pairng={ota1_pairng} loadw={ota1_loadw} tailw={ota1_tailw} millerside={ota1_miller}
++ nulll={ota1_null} loadng={ota1_loadng} tailng={ota1_tailng}
 
 * capacitor arrays: the p side of each branch lands on vgn and moves outp
 xcap cinbp cintp cinbn cintn cdbp cdtp cdbn cdtn c3bp c3tp c3bn c3tn outp catp outn catn capa1

@@ -1,9 +1,9 @@
 .subckt ota inp inn outp outn o1p o1n cmfb ibias vcmo phi1 phi1b phi2 phi2b avdd vss
-+ pairw=50u loadw=32u tailw=10u millerside=36.5u nulll=46u loadng=4 tailng=2
++ pairw=100u pairng=20 loadw=64u loadng=8 tailw=20u tailng=4 millerside=51.6u nulll=23u
 * the kit computes junction areas when as=0, so as/ad/ps/pd are left out
 
 * bias
-* diode for the 10 uA sunk by the bias block, 0.5 uA/um at l=2u like every pmos source below
+* diode for the 10 uA sunk by the bias block, 0.5 uA/um at l=2u like the tail and reference sources
 xbiasdiode ibias ibias avdd avdd sg13_lv_pmos w=20u l=2u ng=4
 * 2.5 uA each into the three nmos reference diodes
 xloadref loadgate ibias avdd avdd sg13_lv_pmos w=5u l=2u ng=1
@@ -18,21 +18,22 @@ xcascdiode cascodegate cascodegate cascodefoot vss sg13_lv_nmos w=2u l=0.5u ng=1
 xcascres cascodefoot vss vss rhigh w=0.5u l=26u b=0
 
 * tail
-* fixed half: 5 uA
+* fixed half: 10 uA in ota2
 xtailfixed tail ibias avdd avdd sg13_lv_pmos w={tailw} l=2u ng={tailng}
-* cmfb half: 5 uA when cmfb equals cmref
+* cmfb half: 10 uA when cmfb equals cmref
 xtailcm tail tailgate avdd avdd sg13_lv_pmos w={tailw} l=2u ng={tailng}
 xtaildiode tailgate tailgate avdd avdd sg13_lv_pmos w=5u l=2u ng=1
 * long and narrow: low gm keeps the common-mode loop well inside the differential one
 xcmdevice tailgate cmfb vss vss sg13_lv_nmos w=1u l=4u ng=1
 
 * input pair
-* 0.1 uA/um: weak inversion, gm near 125 uS at 5 uA; large area for flicker noise
-xpairp o1p inp tail tail sg13_lv_pmos w={pairw} l=1u ng=10
-xpairn o1n inn tail tail sg13_lv_pmos w={pairw} l=1u ng=10
+* 0.1 uA/um: weak inversion, gm near 250 uS at 10 uA. l=0.5u halves the gate capacitance,
+* which counts against the feedback factor in the noise gain
+xpairp o1p inp tail tail sg13_lv_pmos w={pairw} l=0.5u ng={pairng}
+xpairn o1n inn tail tail sg13_lv_pmos w={pairw} l=0.5u ng={pairng}
 
 * first-stage loads
-* long channel for output resistance, 5 uA each
+* long channel for output resistance, 10 uA each in ota2
 xloadp o1p loadgate vss vss sg13_lv_nmos w={loadw} l=8u ng={loadng}
 xloadn o1n loadgate vss vss sg13_lv_nmos w={loadw} l=8u ng={loadng}
 
@@ -43,12 +44,17 @@ xdriven cascoden o1n vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 * cascode: without it the output nmos limits the second stage to about 30
 xcascodep outp cascodegate cascodep vss sg13_lv_nmos w=20u l=0.5u ng=4
 xcascoden outn cascodegate cascoden vss sg13_lv_nmos w=20u l=0.5u ng=4
-* 25 uA current-source loads, long for gain
-xsourcep outp ibias avdd avdd sg13_lv_pmos w=100u l=4u ng=10
-xsourcen outn ibias avdd avdd sg13_lv_pmos w=100u l=4u ng=10
+* 25 uA current-source loads in strong inversion: their noise reaches the output directly above the
+* loop's crossover, so their gm is kept at about a third of a weak-inversion device's
+xsourcep outp sourcegate avdd avdd sg13_lv_pmos w=25u l=8u ng=10
+xsourcen outn sourcegate avdd avdd sg13_lv_pmos w=25u l=8u ng=10
+* 2.5 uA diode one source finger wide; the sink is narrower than the load diode for its higher drain voltage
+xsourcediode sourcegate sourcegate avdd avdd sg13_lv_pmos w=2.5u l=8u ng=1
+xsourcesink sourcegate loadgate vss vss sg13_lv_nmos w=14u l=8u ng=2
 
 * miller compensation
-* 2 pF in ota2: 8 MHz with the pair gm, and an open-loop gain near 50 at the strobe of the trim search
+* 4 pF in ota2 with twice the pair current of the first cut: the held noise falls with the miller
+* capacitance, while the bandwidth and the open-loop gain at the strobe of the trim search stay
 xmillerp outp zerop cap_cmim w={millerside} l={millerside}
 xmillern outn zeron cap_cmim w={millerside} l={millerside}
 * nulling resistor: left-half-plane zero near 8 MHz lifts the phase at the crossover

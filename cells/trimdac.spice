@@ -4,7 +4,7 @@
 * bias
 * diode for the 10 uA sunk by the bias block, as in the ota
 xbiasdiode ibias ibias avdd avdd sg13_lv_pmos w=20u l=2u ng=4
-* 2.5 uA replica tail: the ota2 tail over 4
+* 2.5 uA replica tail: the ota2 tail over 8
 xreplicatail replicatail ibias avdd avdd sg13_lv_pmos w=5u l=2u ng=1
 
 * step voltage
@@ -16,9 +16,9 @@ xstepresistor upper lower vss rhigh w=2u l=4.8u b=0
 xstepbottom lower vss vss rhigh w=0.5u l=21u b=0
 
 * replica of the ota2 pair
-* the ota2 pair device at 1/4 width, so it runs at the same current density and gm over current
-xreplicaa replicaa lower replicatail replicatail sg13_lv_pmos w=12.5u l=1u ng=5
-xreplicab replicab upper replicatail replicatail sg13_lv_pmos w=12.5u l=1u ng=5
+* the ota2 pair device at 1/8 width, so it runs at the same current density and gm over current
+xreplicaa replicaa lower replicatail replicatail sg13_lv_pmos w=12.5u l=0.5u ng=5
+xreplicab replicab upper replicatail replicatail sg13_lv_pmos w=12.5u l=0.5u ng=5
 
 * difference current
 * replicab's current is subtracted at replicaa, so only gm times the step voltage reaches the delta diode
@@ -33,8 +33,9 @@ xdeltacascode unitgate cascodebias deltadrain vss sg13_lv_nmos w=2u l=4u ng=1
 xcascodetail cascodebias ibias avdd avdd sg13_lv_pmos w=0.7u l=2u ng=1
 xcascodeupper cascodebias cascodebias cascodestack vss sg13_lv_nmos w=2u l=4u ng=1
 xcascodelower cascodestack cascodestack vss vss sg13_lv_nmos w=2u l=4u ng=1
-* ten units in parallel: each unit carries a tenth of the difference current
-xunitdiode unitgate unitgate avdd avdd sg13_lv_pmos w=10u l=8u ng=10
+* five units in parallel: each unit carries a fifth of the difference current, twice the first cut's,
+* because the ota2 pair runs at twice its current and the step falls with its gm
+xunitdiode unitgate unitgate avdd avdd sg13_lv_pmos w=5u l=8u ng=5
 
 * common-mode return
 * each o1 node loses what the dac gives it on average, so the ota2 pair keeps the ota1 current.
@@ -71,7 +72,7 @@ xsteerhalfp bithalf barhalf o1p avdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 xsteerhalfn bithalf truehalf o1n avdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * unit sources
-* 1u x 8u: about 36 nA at tt, enough area that the msb step error stays near a quarter lsb
+* 1u x 8u: about 72 nA at tt, enough area that the msb step error stays near a quarter lsb
 xbit0unit01 bit0 unitgate avdd avdd sg13_lv_pmos w=1u l=8u ng=1
 xbit1unit01 bit1 unitgate avdd avdd sg13_lv_pmos w=1u l=8u ng=1
 xbit1unit02 bit1 unitgate avdd avdd sg13_lv_pmos w=1u l=8u ng=1

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import noise  # noqa: E402
+import noise_devices  # noqa: E402
 import spice  # noqa: E402
 from biquad import NOISE_SOURCES, Biquad  # noqa: E402
 
@@ -29,6 +30,8 @@ PHASES = {
 LEVEL_TOLERANCE_V = 5e-3
 # poly resistors must make their 4kTR in .noise
 RESISTOR_RATIO = (0.8, 1.25)
+# device groups printed for each held source: those above this share, the rest summed
+GROUP_PRINTED_PCT = 1.0
 
 
 class BenchError(Exception):
@@ -93,16 +96,27 @@ def check_levels(path):
             raise BenchError(f"{path.name}: {name} = {level[name]:.4f} V, not at vcmi")
 
 
+def warm_header(directory, header):
+    """The corner's header at 27 C, for the seed operating point."""
+    text = Path(header).read_text()
+    warm, count = re.subn(r"^\.temp\s+\S+", ".temp 27", text, flags=re.M | re.I)
+    if count != 1:
+        raise BenchError(f"{header} holds {count} .temp lines, not one")
+    path = directory / "header_27c.spice"
+    path.write_text(warm)
+    return path
+
+
 def simulate_phase(phase, directory, header, netlist):
     template = ROOT / "benches" / f"noise_phase{phase}.sp"
-    full = deck_text(template, header, netlist)
 
     # the servos' operating point takes ngspice some 16000 iterations from scratch; found once,
-    # it seeds every .noise run of the phase as a nodeset. with the cascoded bias core at ss_cold the
-    # seed needs ngspice's transient op, so only the seeded run must reach its operating point directly
+    # it seeds every .noise run of the phase as a nodeset. the seed is found at 27 C on the corner's
+    # models and supply: on the ss models at -40 C and 1.08 V no stepping reaches the operating point
+    # from scratch, and the transient op ends with the outputs at avdd
     dump = f"nodes_{phase}.txt"
     first = directory / f"noise_phase{phase}_op.sp"
-    first.write_text(operating_point_only(full, dump))
+    first.write_text(operating_point_only(deck_text(template, warm_header(directory, header), netlist), dump))
     cost = [run(first, directory, seed=True)]
     seeded = directory / f"noise_phase{phase}.sp"
     seeded.write_text(deck_text(template, header, netlist, nodesets(directory / dump)))
@@ -128,6 +142,29 @@ def resistor_ratios(directory, header, netlist, temperature):
     return ratios, cost
 
 
+def breakdown(directory, netlist, figures):
+    """Device groups of each held source, printed as figures and written as a table."""
+    extracted = noise_devices.extracted_devices(netlist)
+    rows = []
+    for name in NOISE_SOURCES:
+        raw = directory / f"{name}_devices.raw"
+        parts, total = noise_devices.device_parts(*noise_devices.read_raw(raw))
+        # 17 MB each, read once
+        raw.unlink()
+        shares = noise_devices.groups(parts, total, extracted)
+        rest = 0.0
+        for (block, group), share in shares.items():
+            if share >= 0.05:
+                rows.append(f"| {name} | {block} | {group} | {share:.1f} |")
+            if share >= GROUP_PRINTED_PCT:
+                figures[f"{name}_{block}_{group}_share_est_pct"] = share
+            else:
+                rest += share
+        figures[f"{name}_rest_share_est_pct"] = rest
+    (directory / "breakdown.md").write_text(
+        "| held on | block | devices | share (%) |\n|---|---|---|---|\n" + "\n".join(rows) + "\n")
+
+
 def main():
     directory = Path(setting("SIGNOFF_DIR"))
     header = setting("SIGNOFF_HEADER")
@@ -148,6 +185,8 @@ def main():
         found, cost = simulate_phase(phase, directory, header, netlist)
         spectra.update(found)
         costs += cost
+
+    breakdown(directory, netlist, figures)
 
     # sampled sources
     sources = {}
