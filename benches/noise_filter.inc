@@ -2,9 +2,13 @@
 
 * supply, references and input
 vavdd avdd 0 {vdd}
+* each block draws avdd through its own ammeter
+vmeterbias avdd avddbias 0
+vmeter1 avdd avdd1 0
+vmeter2 avdd avdd2 0
 vvss vss 0 0
 vdvdd dvdd 0 {dvdd}
-xbias avdd vss vcm vcmi ib1 ib2 ib3 pbias ready bias
+xbias avddbias vss vcm vcmi ib1 ib2 ib3 pbias ready bias
 cloadv vcm vss 10p
 * the front end's 200 ohm stays out of the filter's own noise, so it is noiseless
 vinput input 0 {vdd/2}
@@ -28,8 +32,8 @@ vtrimlow triml 0 0
 vtrimhigh trimh 0 {dvdd}
 vcmpclk cmpclk 0 0
 
-xint1 inp inn v2p v2n outp outn vcm vcmi ib1 rst phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb avdd vss integ1
-xint2 outp outn v2p v2n vcm vcmi ib2 ib3 pbias rst clr triml triml triml triml triml trimh triml cmpclk cmp phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb avdd vss integ2
+xint1 inp inn v2p v2n outp outn vcm vcmi ib1 rst phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb avdd1 vss integ1
+xint2 outp outn v2p v2n vcm vcmi ib2 ib3 pbias rst clr triml triml triml triml triml trimh triml cmpclk cmp phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb avdd2 vss integ2
 
 * loads: 1 pf on each output
 cloadp outp vss 1p

@@ -11,7 +11,7 @@ set wr_singlescale
 set wr_vecnames
 set filetype=binary
 op
-wrdata levels_2.txt v(outp) v(outn) v(v2p) v(v2n) v(vcm) v(vcmi) v(xint1.vgp) v(xint1.vgn) v(xint2.wgp) v(xint2.wgn)
+wrdata levels_2.txt v(outp) v(outn) v(v2p) v(v2n) v(vcm) v(vcmi) v(xint1.vgp) v(xint1.vgn) v(xint2.wgp) v(xint2.wgn) i(vmeterbias) i(vmeter1) i(vmeter2)
 
 * held at the end of phi2, with one density per device (points per summary 1)
 noise v(ca) vreference dec 40 1k 100g 1

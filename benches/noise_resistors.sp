@@ -23,5 +23,6 @@ wrdata rppd.txt onoise_spectrum
 noise v(high) vreference dec 40 1k 100g
 setplot noise3
 wrdata rhigh.txt onoise_spectrum
+rusage all
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading and hand calculation, against the specification and its limits. A second review of the plan, also by reading alone, added cases R1 to R3. A review of the first landing added RV1 to RV12, and a review of the drawn integ2 landing RW1 to RW11, each with the run that covers it. The table keeps each finding with the fix taken and the run that covers it. Results are from the schematic, with runs of ``signoff sim`` or ``signoff run`` on ``signoff/pritone.toml`` as named.
+The plan was reviewed before design by reading and hand calculation, against the specification and its limits. A second review of the plan, also by reading alone, added cases R1 to R3. A review of the first landing added RV1 to RV12, a review of the drawn integ2 landing RW1 to RW11, and a review of the plan for the noise redesign, the run time, the programmable Q and the second channel RP1 to RP10, each with the run that covers it. The table keeps each finding with the fix taken and the run that covers it. Results are from the schematic, with runs of ``signoff sim`` or ``signoff run`` on ``signoff/pritone.toml`` as named.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,53 @@ The plan was reviewed before design by reading and hand calculation, against the
      - The clock generator's poly resistors were suspected for the stops.
      - None. RW6 found the cause in the compiled MOS model and the retry, not in the resistors.
      - RW6's runs.
+   * - RP1
+     - serious
+     - The 12000 s budget cannot close as first planned: the trims at trtol 1 are its floor, and the new transistor rows would add about 3900 s.
+     - scripts/runcost.py counts every ngspice run of the .ci/run, the command benches' decks included (a deck NAME.sp with its NAME.log). The levers are tried by counts (RP2); the budget not reached stays listed.
+     - pytest: deck and command-bench logs summed by bench, a post script's log left out, a run without rusage listed, a missing folder failing. The whole .ci/run's ngspice time by bench: README (listed, run_cost).
+   * - RP2
+     - serious
+     - trtol at 3 or 7 brings back the simulator stops on binding rows.
+     - The lever (xtrtol = 7 with 20 ns steps) was tried after the eight-seed set and is not taken: every whole-filter and trim deck keeps trtol at 1.
+     - Copy of commit 81910e1 (design notes, Simulator stops): the eight-seed set at -40 C, 1.08 V, tt ended without a stop, 37% fewer iterations, offsets within 0.004 mV; the whole trim bench at tt then stopped 3 of 63 runs and the ring at ss_cold stopped at 18.08 us.
+   * - RP3
+     - serious
+     - The first noise budget did not fit the supply, C3 cannot reach its first budget above 2kT/C3, and a nulling resistor near 1/gm2 in OTA1 costs its phase margin.
+     - OTA2 at twice its pair current with 4 pF and half its nulling resistor; both OTAs' output current sources in strong inversion on a diode of their own; OTA1 at its current. The noise bench prints the device groups of every held source from ngspice's noise summary and fails on a summary that it cannot read or whose parts do not add up to the total.
+     - ``signoff sim signoff/pritone.toml noise`` at the three corners (commit 81910e1 with the bench's block currents, integ2 extracted): 399.1, 302.9 and 471.9 nV/rtHz at tt, ss_cold and ff_hot (closed form 385.6, 290.3 and 457.0), against 492, 363 and 585 before. Held at ff_hot: C3 14782, CA 1379, CB 1089 uV2 against the budget's 16200, 1100 and 1000; CA and CB stay listed (rp3_budget), with OTA1's nulling resistors and loads named next by the breakdown. Supply 258.6 uA at tt (tone), against the plan's 266. pytest: planted densities in a raw file give their shares, and a cut, missing or text summary, one without devices and parts that miss the total fail.
+   * - RP4
+     - serious
+     - At Q 8 the 0.15 Vpp input drives V1 past its swing.
+     - Not built: the programmable Q is the specification's later work.
+     - None yet (listed, rp4_rp6_rp9).
+   * - RP5
+     - serious
+     - A deck of two channels costs about twice a deck of one.
+     - Not built: the second channel is the specification's later work.
+     - None yet (listed, rp5).
+   * - RP6
+     - minor
+     - A mode change between phases can leave a one-off error of a few mV.
+     - Not built (programmable Q).
+     - None yet (listed, rp4_rp6_rp9).
+   * - RP7
+     - minor
+     - A DAC span held at 18 to 19 mV cannot hold at every corner, and 18 mV at tt puts the lowest seed under 16 mV.
+     - The DAC's unit current doubles with OTA2's pair current (five unit diodes in place of ten, replica pair at l = 0.5 um), so the span referred to OTA2's input keeps its value.
+     - ``signoff sim signoff/pritone.toml trimdac --corner tt`` (schematic, commit 81910e1): span 22.33 mV, 19.04 mV at the lowest of the 20 seeds, carries 0.77 to 1.10 LSB; 20.73 to 22.33 mV over the three corners on the same design. ``signoff run signoff/integ2.toml``: SIGNOFF PASS, trim_span_drawn included.
+   * - RP8
+     - minor
+     - The plan's f0 figures at Q 4 disagreed with the ring.
+     - Text removed from the plan.
+     - None.
+   * - RP9
+     - minor
+     - pritone2 had no qlow or qhigh port.
+     - Not built (programmable Q, second channel).
+     - None yet (listed, rp4_rp6_rp9).
+   * - RP10
+     - minor
+     - The OTA2 change sits inside the drawn integ2, so its LVS would fail without a redraw.
+     - integ2 redrawn by scripts/layout_integ2.py and extracted in the same change as the OTA2 and DAC sizes.
+     - Commit 81910e1: ``signoff run signoff/integ2.toml`` SIGNOFF PASS (DRC, LVS, extraction, the planted gate-pad fault); scripts/rules.py clean; couplings.py 0 of 284 pairs over 0.05 fF, worst 0.049 fF; rails.py 22.3 ohm for avdd and 24.6 ohm for vss, 3.5 and 3.8 mV at 155 uA; simnetlist 196 transistors, 15757 of 15880 fF kept.

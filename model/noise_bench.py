@@ -82,7 +82,12 @@ def nodesets(dump):
     return lines
 
 
+# avdd ammeters of the phase decks
+BLOCKS = {"bias": "bias", "integ1": "1", "integ2": "2"}
+
+
 def check_levels(path):
+    """Outputs at vcm and ota inputs at vcmi; returns each block's avdd current in uA."""
     names = path.read_text().split("\n", 1)[0].split()
     values = [float(value) for value in path.read_text().split("\n")[1].split()]
     level = dict(zip(names, values))
@@ -94,6 +99,7 @@ def check_levels(path):
     for name in inputs:
         if abs(level[name] - level["v(vcmi)"]) > LEVEL_TOLERANCE_V:
             raise BenchError(f"{path.name}: {name} = {level[name]:.4f} V, not at vcmi")
+    return {block: 1e6 * level[f"i(vmeter{meter})"] for block, meter in BLOCKS.items()}
 
 
 def warm_header(directory, header):
@@ -114,15 +120,19 @@ def simulate_phase(phase, directory, header, netlist):
     # it seeds every .noise run of the phase as a nodeset. the seed is found at 27 C on the corner's
     # models and supply: on the ss models at -40 C and 1.08 V no stepping reaches the operating point
     # from scratch, and the transient op ends with the outputs at avdd
+    # the comparator's sr latch rests with both inputs low, and from scratch the operating point finds it
+    # balanced, drawing some 24 uA that it never draws in a run: the seed holds it to one side
+    hold = "xint2.xcmp_hold" if re.search(r"\bxcmp_hold\b", Path(netlist).read_text()) else "xint2.xcmp.hold"
     dump = f"nodes_{phase}.txt"
     first = directory / f"noise_phase{phase}_op.sp"
-    first.write_text(operating_point_only(deck_text(template, warm_header(directory, header), netlist), dump))
+    first.write_text(operating_point_only(
+        deck_text(template, warm_header(directory, header), netlist, [f"rlatch {hold} 0 1k"]), dump))
     cost = [run(first, directory, seed=True)]
     seeded = directory / f"noise_phase{phase}.sp"
     seeded.write_text(deck_text(template, header, netlist, nodesets(directory / dump)))
     cost.append(run(seeded, directory))
-    check_levels(directory / f"levels_{phase}.txt")
-    return {name: noise.read_spectrum(directory / f"{name}.txt") for name in PHASES[phase]}, cost
+    currents = check_levels(directory / f"levels_{phase}.txt")
+    return {name: noise.read_spectrum(directory / f"{name}.txt") for name in PHASES[phase]}, currents, cost
 
 
 def resistor_ratios(directory, header, netlist, temperature):
@@ -181,10 +191,16 @@ def main():
             raise BenchError(f"{name} makes {ratio:.2f} times 4kTR in .noise")
 
     spectra = {}
+    currents = {block: 0.0 for block in BLOCKS}
     for phase in PHASES:
-        found, cost = simulate_phase(phase, directory, header, netlist)
+        found, drawn, cost = simulate_phase(phase, directory, header, netlist)
         spectra.update(found)
         costs += cost
+        for block, value in drawn.items():
+            currents[block] += value / len(PHASES)
+    # static currents with the phases held, the mean of the two phase decks
+    for block, value in currents.items():
+        figures[f"idd_{block}_static_ua"] = value
 
     breakdown(directory, netlist, figures)
 

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Cost of every ngspice run under a signoff output folder, from the rusage lines of each run.log.
+"""Cost of every ngspice run under a signoff output folder, from the rusage lines of its log.
+
+An ngspice run is a deck NAME.sp with its log NAME.log beside it: run.sp of a deck bench, and
+each deck that a command bench (the model and noise benches) writes and runs in its folder.
 
 Each run is single-threaded, so its elapsed time is close to its CPU time while
 no more runs than cores share the machine.
@@ -32,9 +35,12 @@ def read_log(path):
 def collect(root):
     runs = []
     for folder, _, files in os.walk(root):
-        if "run.log" in files:
-            path = os.path.join(folder, "run.log")
-            runs.append((os.path.relpath(folder, root), read_log(path)))
+        for name in files:
+            stem, extension = os.path.splitext(name)
+            if extension == ".log" and stem + ".sp" in files:
+                relative = os.path.relpath(folder, root)
+                label = relative if stem == "run" else os.path.join(relative, stem)
+                runs.append((label, relative, read_log(os.path.join(folder, name))))
     return sorted(runs)
 
 
@@ -53,17 +59,18 @@ def main(argv=None):
         if not os.path.isdir(root):
             print(f"runcost: no folder {root}", file=sys.stderr)
             return 1
-        runs += [(os.path.join(os.path.basename(root.rstrip(os.sep)), relative), figures)
-                 for relative, figures in collect(root)]
+        base = os.path.basename(root.rstrip(os.sep))
+        runs += [(os.path.join(base, label), os.path.join(base, relative), figures)
+                 for label, relative, figures in collect(root)]
     if not runs:
-        print("runcost: no run.log found", file=sys.stderr)
+        print("runcost: no ngspice log found", file=sys.stderr)
         return 1
 
     totals = defaultdict(lambda: [0, 0.0, 0.0, 0.0])
     missing = []
-    for relative, figures in runs:
+    for label, relative, figures in runs:
         if figures is None:
-            missing.append(relative)
+            missing.append(label)
             continue
         entry = totals[group_of(relative)]
         entry[0] += 1

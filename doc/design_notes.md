@@ -101,6 +101,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - A local build of the kit's PSP model with limiting (gate and junctions, or junctions alone) lost the zero-supply transient operating point, so it was dropped. No circuit change removes the stops, and the fix belongs to the model or to the simulator's retry. xtrtol = 7 stays out.
   - The trim bench of integ2 with its bias, clocks and logic stops too (seed 12 at -40 C, 0.642 us, 2026-12-25), so integ1 is not needed for it. With the array at the 14.7 um pitch, the .ci/run of commit 7e4a2f9 stopped 3 of the 69 trim runs (Trimmed offset), against 1 of 63 of the same bench at 14.5 um, another sign that the stops follow the step sequence and not a block.
 
+- The run-time lever of the plan (RP2), tried on 2026-12-25 on commit 81910e1 in a copy of the project: xtrtol = 7 in the trim, trim_filter, ring and tone decks with every step bounded at 20 ns (`tran 50n T 0 20n`), `signoff sim` one bench at a time, integ2 extracted.
+  - Eight seeds at -40 C, 1.08 V, tt, with the nominal, slow-ramp and supply-move runs of that temperature: none of the 11 stopped. 50521 to 51983 iterations and 9458 to 9640 accepted timepoints a seeded run, against 80531 to 82472 and 17863 to 18164 without the lever; every trimmed offset within 0.004 mV of the run without it (-0.4185 against -0.4203 mV for seed 7, the largest), the untrimmed ones within 0.0004 mV.
+  - The whole trim bench at tt with the lever (63 runs): 3 stopped with 'timestep too small', seed 12 at -40 C at 11.75 us, seed 4 at 27 C at 5.89 us and seed 8 at 85 C at 15.66 us. The 60 seeds without the lever all ended in the .ci/runs of commits c5d5f26 and a01ddb1.
+  - The ring at ss_cold with the lever stopped at 18.08 us (6846 timepoints, 40054 iterations). The tone at tt ran through: 12.0715 dB and 258.59 uA against 12.0705 dB and 258.57 uA, 391457 iterations and 70199 timepoints against 589732 and 127958.
+  - So the lever brings the stops back on binding rows (offset_trimmed, f0_centre), as xtrtol = 3 and 7 did before, and it is not taken. The eight-seed set alone did not show it: 3 stops in 63 runs is about one in 20, and 11 runs without a stop happen about half the time at that rate.
+
 ## Trimmed offset
 
 offset_trimmed (60 seeds at 1.08 V and -40, 27 and 85 C, planted 5 mV, integ2 extracted) missed in every whole run before integ2 was redrawn balanced. The attempts, each with its run:
@@ -136,5 +142,15 @@ The .ci/run of attempt 3 (commit e60318e, 66 minutes) then missed offset_trimmed
 The larger OTA1 also moved the filter's output offset, a printed figure with no limit: the whole-filter trim at tt (trim_filter, integ2 extracted, 2026-12-25) reads +0.18 mV with the first OTA1, -4.98 mV with OTA1 at three times its pair, load and tail widths and the first 2 pF and 12 kohm, and -4.98 mV with the 6 pF and 5.3 kohm kept. So the shift comes with the wider input pair, loads and tail, not with the compensation. OTA2's input offset after trim is the same in all three (-0.33 mV, code 38). The path is V1's common mode. Copies of that run with (V(outp) + V(outn))/2 - V(vcm) saved, read just before each clock fall after done, give +8 mV with the first OTA1 and +143 mV with the wider one, while V2's common mode stays at -8 mV. The drawn C2 plates couple unequally to the bottom plates, so that each millivolt of V1 common-mode error becomes about -33 uV of differential offset (design review, RW10), and 135 mV more gives -4.5 mV, as seen. The shift comes with the wider tail and loads, not the pair: with only the pair three times wider V1's common mode sits +7.7 mV from VCMO and the output offset reads +0.20 mV, and with only the tail and loads three times wider +144 mV and -5.01 mV (same copies). The cause was the finger width. The wider tail and loads kept their finger counts, so their fingers were three times as wide as those of the diodes that they mirror (15 against 5 um in the tail, 24 against 8 um in the loads), and the kit's model gives a narrow and a wide finger different currents at the same gate voltage. The CMFB then had to move the output common mode to balance the first stage. With the finger counts scaled as well (6 and 12 fingers), V1's common mode is +8.5 mV from VCMO and the output offset +0.17 mV (same copies). ota_ac holds each OTA's common mode by a servo, so no bench read it; the whole-filter trim and ring benches print the output offset it moved. The unequal plate couplings that turn V1's common mode into a differential offset stay open with the redraw of integ2.
 
 What is left is mostly OTA2's pair and nulling resistors in phi1. A lower OTA2 noise without a slower OTA2 needs more pair current, and the trim step referred to OTA2's input falls with its transconductance, so the trim DAC's unit current must grow with it. That belongs with the redraw of integ2.
+
+Attempts after the plan's noise redesign (noise bench with its device breakdown, integ2 extracted, `signoff sim signoff/pritone.toml noise`, commit 81910e1 and its working tree, 2026-12-25). The breakdown sums each device's output density squared over the band, from ngspice's noise summary of the phase decks, into groups of each integrator.
+
+4. OTA2 at twice its pair current (10 uA a side), 4 pF of Miller capacitance and half its nulling resistor, its pair at l = 0.5 um, and the trim DAC's unit current doubled with it. The output current sources of both OTAs move from w/l 100/4 um on the bias diode's gate (moderate inversion) to 25/8 um in strong inversion on a 2.5 uA diode of their own, because their noise reaches the output directly above the loop's crossover. Record 471.9, 399.1 and 302.9 nV/rtHz at ff_hot, tt and ss_cold (closed form 457.0, 385.6 and 290.3): the row is met at every corner. Held at ff_hot: CIN 4755, CD 31202, C3 14782, CA 1379, C2 5755, CB 1089 uV2, against 4755, 33102, 27994, 1798, 5770 and 2128 before. Shares of the closed form at ff_hot: CA 35.6%, CB 33.5%, C3 17.5%, C2 5.4%, CIN 4.4%, CD 1.8%, flicker 1.7%. OTA1's noise on CA fell by 23% from its output sources alone. ota_ac at the three corners: OTA2's unity-gain frequency 8.5 to 18.3 MHz and phase margin at least 77 deg, OTA1's margin at least 67.1 deg (ff_hot); trimdac span 20.7 to 22.3 mV over the corners and at least 19.04 mV on the 20 seeds at tt; the 50 us ramp at ss_cold trims to -0.26 mV; supply 258.6 uA at tt (tone).
+5. OTA1 with its Miller capacitors fed back into the source of a PMOS cascode in the pair's drain, which takes the nulling resistor out of the signal path (scratch copy of the ota loop bench at ff_hot, not kept): with 6 pF the inner loop through the cascode peaks near 50 to 60 MHz, and the noise held on CA rose 10 to 20 times; a resistor in series with the cascode's source made the peak worse. Not taken.
+6. OTA1's first-stage loads in strong inversion, by a smaller w/l or by source degeneration (same scratch bench): o1 sits only 0.22 V above vss at ff_hot (the gate-source voltage of the output drive device), so the loads leave saturation and the OTA's gain falls to 62 to 66 dB. Not taken. A nulling resistor near 1/gm2 took OTA1's margin to 45 deg and raised the noise (same bench).
+
+What is left against the plan's budget column (C3 16200, CA 1100, CB 1000 uV2 at ff_hot): C3 is inside it, CB misses by 9% and CA by 25% (listed, rp3_budget). The breakdown names the next lever on CA: OTA1's nulling resistors (18.6% of CA) and its first-stage loads (17.3%), both of which need headroom at o1 that the output drive's gate-source voltage does not leave; on CB, OTA2's nulling resistors (12.7%) and loads (12.1%).
+
+In the phase decks at ss_cold no stepping of ngspice reaches the operating point from scratch on the new OTAs, and the transient op ends with both integrators' outputs at avdd; the seeded .noise run then failed its operating point. The seed is now found at 27 C on the corner's models and supply, where the operating point converges directly. The seed also holds the comparator's SR latch to one side through 1 kohm: found balanced, as from scratch, it draws 24 uA that it never draws in a run, which the bench's block currents (avdd ammeters of the phase decks) showed.
 
 The 8192-sample record scatters about its expected value: with the first design's sources at ff_hot, seeds 1 to 20 gave 587 to 713 nV/rtHz (standard deviation 4.9%) with Welch segments of 512 samples and the five bins within 4 kHz of f0 averaged, and 6.3% with segments of 1024 and bins within 2 kHz. The bench uses the first (seed 1), and prints the closed form beside it.
