@@ -20,13 +20,15 @@ binn inn_s 0 v=v(avdd)/2
 
 .save v(vcm) v(outp) v(outn) i(vavdd)
 .control
-tran 20n 10u
+* steps bounded at 10 ns: with the default 20 ns the planted run at ss_cold stopped in the supply ramp
+* (design notes, Simulator stops)
+tran 20n 10u 0 10n
 meas tran vcm_clean avg v(vcm) from=9u to=10u
 set clean = $&vcm_clean
 * 20 mv on ota1, four times the offset that saturates it open loop
 let planted = @n.xdut.xint1.xota.xpairp.nsg13_lv_pmos[delvto] + 20m
 alter @n.xdut.xint1.xota.xpairp.nsg13_lv_pmos[delvto] = $&planted
-tran 20n 10u
+tran 20n 10u 0 10n
 meas tran vcm_offset avg v(vcm) from=9u to=10u
 let outdiff = v(outp) - v(outn)
 meas tran out_offset avg outdiff from=9u to=10u

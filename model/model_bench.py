@@ -2,6 +2,7 @@
 """Model figures at signoff's corner: OTA transfers and a short transistor ring from ngspice, then the model."""
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,8 @@ OUTPUT_PEAK = 0.3
 RING_SAMPLES = 32
 RING_STEP = 0.05
 STEP_PERIODS = 400
+# the transfer sweep's output difference against its target
+TARGET_TOLERANCE_V = 1e-3
 
 # tone: settles for 30 time constants of the poles, then a coherent record of 32 tone periods
 PER_PERIOD = 32
@@ -28,8 +31,20 @@ AMPLITUDE_ROUNDS = 3
 
 
 def transfers(folder):
-    spice.run("model/ota_transfer.sp", folder, "transfer")
+    # the sweep's first point, found at 27 C on the corner's models and supply, seeds it as nodesets
+    start = sweep_start(spice.ROOT / "model" / "ota_transfer.sp")
+    seed = f".control\nalter vtarget {start}\nop\nprint all > transfer_seed.txt\nrusage all\n.endc\n"
+    spice.run("model/ota_transfer.sp", folder, "transfer_seed",
+              header=spice.warm_header(folder, spice.environment_path("SIGNOFF_HEADER")), control=seed)
+    spice.run("model/ota_transfer.sp", folder, "transfer", extra=spice.nodesets(folder / "transfer_seed.txt"))
     return read_transfers(folder / "transfer.txt")
+
+
+def sweep_start(deck):
+    found = re.search(r"^dc vtarget (\S+) ", deck.read_text(), flags=re.M)
+    if not found:
+        raise spice.SpiceError(f"{deck} has no dc sweep of vtarget")
+    return float(found.group(1))
 
 
 def read_transfers(path):
@@ -39,6 +54,10 @@ def read_transfers(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 8 or data.shape[0] < 20 or not np.all(np.isfinite(data)):
         raise spice.SpiceError(f"{path}: expected 8 finite columns of the dc sweep")
+    # each point must hold the servos' target on both otas
+    missed = np.abs(data[:, [1, 5]] - data[:, [0, 4]]).max(axis=1) > TARGET_TOLERANCE_V
+    if np.any(missed):
+        raise spice.SpiceError(f"{path}: the point at {data[np.argmax(missed), 0]:.3f} V does not hold its target")
     return biquad.Transfer(data[:, 1], data[:, 3]), biquad.Transfer(data[:, 5], data[:, 7])
 
 

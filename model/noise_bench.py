@@ -71,17 +71,6 @@ def run(deck, directory, seed=False):
     return int(cost.get("iterations", 0)), cost.get("seconds", 0.0)
 
 
-def nodesets(dump):
-    lines = []
-    for line in dump.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if value and "#" not in name:
-            lines.append(f".nodeset v({name.strip()})={value.strip()}")
-    if not lines:
-        raise BenchError(f"no node voltages in {dump}")
-    return lines
-
-
 # avdd ammeters of the phase decks
 BLOCKS = {"bias": "bias", "integ1": "1", "integ2": "2"}
 
@@ -102,34 +91,22 @@ def check_levels(path):
     return {block: 1e6 * level[f"i(vmeter{meter})"] for block, meter in BLOCKS.items()}
 
 
-def warm_header(directory, header):
-    """The corner's header at 27 C, for the seed operating point."""
-    text = Path(header).read_text()
-    warm, count = re.subn(r"^\.temp\s+\S+", ".temp 27", text, flags=re.M | re.I)
-    if count != 1:
-        raise BenchError(f"{header} holds {count} .temp lines, not one")
-    path = directory / "header_27c.spice"
-    path.write_text(warm)
-    return path
-
-
 def simulate_phase(phase, directory, header, netlist):
     template = ROOT / "benches" / f"noise_phase{phase}.sp"
 
     # the servos' operating point takes ngspice some 16000 iterations from scratch; found once,
     # it seeds every .noise run of the phase as a nodeset. the seed is found at 27 C on the corner's
-    # models and supply: on the ss models at -40 C and 1.08 V no stepping reaches the operating point
-    # from scratch, and the transient op ends with the outputs at avdd
+    # models and supply (spice.warm_header): at ss_cold the transient op ends with the outputs at avdd
     # the comparator's sr latch rests with both inputs low, and from scratch the operating point finds it
     # balanced, drawing some 24 uA that it never draws in a run: the seed holds it to one side
     hold = "xint2.xcmp_hold" if re.search(r"\bxcmp_hold\b", Path(netlist).read_text()) else "xint2.xcmp.hold"
     dump = f"nodes_{phase}.txt"
     first = directory / f"noise_phase{phase}_op.sp"
     first.write_text(operating_point_only(
-        deck_text(template, warm_header(directory, header), netlist, [f"rlatch {hold} 0 1k"]), dump))
+        deck_text(template, spice.warm_header(directory, header), netlist, [f"rlatch {hold} 0 1k"]), dump))
     cost = [run(first, directory, seed=True)]
     seeded = directory / f"noise_phase{phase}.sp"
-    seeded.write_text(deck_text(template, header, netlist, nodesets(directory / dump)))
+    seeded.write_text(deck_text(template, header, netlist, spice.nodesets(directory / dump)))
     cost.append(run(seeded, directory))
     currents = check_levels(directory / f"levels_{phase}.txt")
     return {name: noise.read_spectrum(directory / f"{name}.txt") for name in PHASES[phase]}, currents, cost
@@ -252,6 +229,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError, KeyError, IndexError) as error:
+    except (BenchError, spice.SpiceError, OSError, ValueError, KeyError, IndexError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         sys.exit(1)

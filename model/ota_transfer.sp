@@ -6,5 +6,6 @@ ota static transfer: both otas in their integrating configuration, the servos wa
 .control
 dc vtarget -0.45 0.45 0.005
 wrdata transfer.txt v(out1p)-v(out1n) v(g1p)-v(g1n) v(out2p)-v(out2n) v(g2p)-v(g2n)
+rusage all
 .endc
 .end

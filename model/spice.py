@@ -50,12 +50,42 @@ def flatten(path, given, seen=()):
     return INCLUDE.sub(read, text).replace("$ROOT", str(ROOT))
 
 
-def run(template, folder, name):
-    """Run a deck of model/ or benches/ in folder with signoff's header and cells; returns the log."""
-    header = environment_path("SIGNOFF_HEADER")
+def warm_header(folder, header):
+    """The corner's header at 27 C, for a seed operating point: on the ss models at -40 C and 1.08 V
+    no stepping of ngspice reaches the servo benches' operating point from scratch, and the transient
+    fallback leaves their servos unsettled."""
+    text = Path(header).read_text()
+    warm, count = re.subn(r"^\.temp\s+\S+", ".temp 27", text, flags=re.M | re.I)
+    if count != 1:
+        raise SpiceError(f"{header} holds {count} .temp lines, not one")
+    path = Path(folder) / "header_27c.spice"
+    path.write_text(warm)
+    return path
+
+
+def nodesets(dump):
+    """.nodeset lines from a 'print all' of an operating point; internal device nodes left out."""
+    lines = []
+    for line in Path(dump).read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value and "#" not in name:
+            lines.append(f".nodeset v({name.strip()})={value.strip()}")
+    if not lines:
+        raise SpiceError(f"no node voltages in {dump}")
+    return lines
+
+
+def run(template, folder, name, header=None, extra=(), control=None):
+    """Run a deck of model/ or benches/ in folder with signoff's header and cells; returns the log.
+    header replaces signoff's, extra lines follow the includes, control replaces the control block."""
+    header = Path(header) if header else environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     cells = netlist.read_text()
     body = flatten(ROOT / template, defined(cells))
+    if control is not None:
+        body, count = re.subn(r"^\.control\n.*?^\.endc\n", lambda _: control, body, flags=re.S | re.M)
+        if count != 1:
+            raise SpiceError(f"{template} holds {count} control blocks, not one")
     title, _, body = body.partition("\n")
 
     # ngspice lowers the case of a sim_args path, so the co-simulation image is linked beside the deck
@@ -73,7 +103,8 @@ def run(template, folder, name):
     standard = Path(os.environ.get("PDK_ROOT", "/nonexistent"), STANDARD_CELLS)
     if not standard.is_file():
         raise SpiceError(f"missing the kit's standard-cell netlist {standard}")
-    deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n.include \"{standard}\"\n{body}")
+    lines = "".join(f"{line}\n" for line in extra)
+    deck.write_text(f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n.include \"{standard}\"\n{lines}{body}")
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,

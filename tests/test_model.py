@@ -107,13 +107,31 @@ def test_transfer_refuses_a_fold_and_a_range():
         transfer(0.3)
 
 
-def test_missing_and_garbled_transfer_records(tmp_path, monkeypatch):
-    monkeypatch.setattr(model_bench.spice, "run", lambda *args: "")
+def test_missing_and_garbled_transfer_records(tmp_path):
+    record = tmp_path / "transfer.txt"
     with pytest.raises(spice.SpiceError, match="transfer.txt"):
-        model_bench.transfers(tmp_path)
-    (tmp_path / "transfer.txt").write_text("0 0.1 0 1e-5\n" * 30)
+        model_bench.read_transfers(record)
+    record.write_text("0 0.1 0 1e-5\n" * 30)
     with pytest.raises(spice.SpiceError, match="8 finite columns"):
-        model_bench.transfers(tmp_path)
+        model_bench.read_transfers(record)
+
+
+def test_a_point_off_its_target_fails(tmp_path):
+    target = np.linspace(-0.45, 0.45, 31)
+    rows = np.column_stack([target, target, target, 1e-4 * target] * 2)
+    record = tmp_path / "transfer.txt"
+    np.savetxt(record, rows)
+    ota1, ota2 = model_bench.read_transfers(record)
+    assert ota1(0.3) == pytest.approx(3e-5)
+    # the first point left where the transient fallback put it, outputs near zero
+    rows[0, 1] = rows[0, 5] = 1e-10
+    np.savetxt(record, rows)
+    with pytest.raises(spice.SpiceError, match="-0.450 V does not hold its target"):
+        model_bench.read_transfers(record)
+
+
+def test_seed_point_is_the_sweep_start():
+    assert model_bench.sweep_start(spice.ROOT / "model" / "ota_transfer.sp") == -0.45
 
 
 def test_noise_draws_are_fixed_by_the_seed():

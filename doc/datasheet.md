@@ -137,16 +137,27 @@ ngspice has no periodic noise analysis, so the input-referred noise is an estima
 | source | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Cin, end of phi1 (uV^2) | 4044 | 3220 | 4755 |
-| Cd, end of phi1 (uV^2) | 25198 | 15302 | 33102 |
-| C3, end of phi1 (uV^2) | 20549 | 8861 | 27994 |
-| CA, end of phi2 (uV^2) | 1231 | 600 | 1798 |
-| C2, end of phi2 (uV^2) | 4523 | 3167 | 5770 |
-| CB, end of phi1 (uV^2) | 1451 | 833 | 2128 |
-| OTA1 and OTA2 flicker at 32 kHz, input-referred (nV/rtHz) | 36, 27 | 32, 25 | 39, 29 |
-| input-referred at 32 kHz, record (nV/rtHz) | 492 | 363 | 585 |
-| input-referred at 32 kHz, closed form (nV/rtHz) | 482 | 352 | 574 |
+| Cd, end of phi1 (uV^2) | 23811 | 15054 | 31202 |
+| C3, end of phi1 (uV^2) | 10892 | 5498 | 14782 |
+| CA, end of phi2 (uV^2) | 951 | 480 | 1379 |
+| C2, end of phi2 (uV^2) | 4511 | 3159 | 5755 |
+| CB, end of phi1 (uV^2) | 742 | 435 | 1089 |
+| OTA1 and OTA2 flicker at 32 kHz, input-referred (nV/rtHz) | 49, 26 | 44, 23 | 53, 28 |
+| input-referred at 32 kHz, record (nV/rtHz) | 399 | 303 | 472 |
+| input-referred at 32 kHz, closed form (nV/rtHz) | 386 | 290 | 457 |
 
-The record scatters by about 5% (one standard deviation over seeds) about the closed form of the same sources, which the bench prints beside it. The noise held on CA at the end of phi2 and on CB at the end of phi1 dominates, and both come mostly from the OTAs over their closed-loop bandwidth. The estimate misses the 500 nV/rtHz limit at ff_hot (design notes, Noise).
+The record scatters by about 5% (one standard deviation over seeds) about the closed form of the same sources, which the bench prints beside it. The estimate meets the 500 nV/rtHz limit at every corner, with 28 nV/rtHz to spare at ff_hot, and misses the 300 nV/rtHz stretch goal. The bench runs each held source's .noise with a points-per-summary argument, sums each device's output density squared over the band, and groups the devices of each integrator; a summary that is missing, cannot be read or whose parts do not add up to the total within 2% fails the bench. At ff_hot, the groups above 1% of each held source (percent of its mean square):
+
+| held on | groups |
+|---|---|
+| Cin | integ1 switches 99.4 |
+| Cd | integ1 switches 69.9, OTA1 pair 10.0, OTA1 nulling resistors and Miller capacitors 6.7, OTA1 loads 5.7, OTA1 output stage 4.7, integ2 switches 2.2 |
+| C3 | OTA2 pair 30.8, integ1 switches 25.4, OTA2 nulling resistors and Miller capacitors 12.3, OTA2 loads 11.5, OTA2 output stage 9.9, trim DAC 5.9, integ2 switches 1.7 |
+| CA | OTA1 pair 36.3, OTA1 nulling resistors and Miller capacitors 18.6, OTA1 loads 17.3, integ1 switches 14.4, OTA1 output stage 12.9 |
+| C2 | integ2 switches 99.6 |
+| CB | OTA2 pair 33.5, OTA2 nulling resistors and Miller capacitors 12.7, OTA2 loads 12.1, OTA2 output stage 11.1, integ2 switches 11.1, trim DAC 6.2, OTA1 pair 4.5, integ1 switches 3.7, OTA1 loads 1.8, OTA1 nulling resistors 1.8, OTA1 output stage 1.1 |
+
+The output stage is the drive and cascode devices with their current sources. CA and CB together give 69% of the closed form at ff_hot, C3 18% and the flicker term 1.7%. Each block's static avdd current, from ammeters in the phase decks with the phases held (mean of the two phases): bias 27.7, integ1 104.1 and integ2 120.8 uA at tt (18.4, 64.6 and 76.9 uA at ss_cold), which leaves about 6 uA of the 258.6 uA that the tone draws for the clock generator, the logic and the switching.
 
 ![noise estimate](noise.png)
 
@@ -161,7 +172,7 @@ The calibration logic (rtl/cal.sv) is placed and routed by the stock OpenROAD fl
 | bias | cells/bias.spice | constant-gm reference with a cascoded core and start-up, 10 uA outputs, VCMO and VCMI ladder, ready |
 | nocgen | cells/nocgen.spice | non-overlapping phases with early phases, gated comparator clock |
 | tgate | cells/tgate.spice | transmission gate, 10 um devices at L = 0.13 um by default |
-| ota | cells/ota.spice | two-stage Miller OTA with cascoded NMOS outputs and switched-capacitor CMFB on the tail; OTA2 at 5 uA a side and 2 pF, OTA1 at 15 uA a side and 6 pF (sizes set in cells/integ1.spice) |
+| ota | cells/ota.spice | two-stage Miller OTA with cascoded NMOS outputs and switched-capacitor CMFB on the tail; OTA2 at 10 uA a side and 4 pF, OTA1 at 15 uA a side and 6 pF (sizes set in cells/integ1.spice), output current sources in strong inversion |
 | trimdac | cells/trimdac.spice | 63 unit PMOS sources and a half unit, steered per bit to the OTA2 first stage |
 | strongarm | cells/strongarm.spice | PMOS-input StrongARM latch with SR latch |
 | integ1, integ2 | cells/integ1.spice, cells/integ2.spice | the two integrators with their switches, reset and calibration switches |

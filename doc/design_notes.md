@@ -107,6 +107,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   - The ring at ss_cold with the lever stopped at 18.08 us (6846 timepoints, 40054 iterations). The tone at tt ran through: 12.0715 dB and 258.59 uA against 12.0705 dB and 258.57 uA, 391457 iterations and 70199 timepoints against 589732 and 127958.
   - So the lever brings the stops back on binding rows (offset_trimmed, f0_centre), as xtrtol = 3 and 7 did before, and it is not taken. The eight-seed set alone did not show it: 3 stops in 63 runs is about one in 20, and 11 runs without a stop happen about half the time at that rate.
 
+- The reset bench at ss_cold stopped in the .ci/run of commit 0b7444e, the first with the new OTA sizes: the run with 20 mV planted on OTA1 stopped at 0.9655 us of the supply ramp ('timestep too small', trouble with node avdd), and its measures then read the failed record (vcmo_shift_mv = 545). The bench has no XSPICE device, and its step bound was the default 20 ns. A copy of that run folder runs through with the step bounded at 10 ns (0.074 mV, 40101 iterations) and at 5 ns (0.094 mV, 41874 iterations); the runs at tt and ff_hot with 10 ns are given in the README. The bench now bounds its steps at 10 ns. As with the other stops, this moves the step sequence and does not remove the cause (rv2_cause).
+
 ## Trimmed offset
 
 offset_trimmed (60 seeds at 1.08 V and -40, 27 and 85 C, planted 5 mV, integ2 extracted) missed in every whole run before integ2 was redrawn balanced. The attempts, each with its run:
