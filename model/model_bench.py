@@ -19,8 +19,6 @@ OUTPUT_PEAK = 0.3
 RING_SAMPLES = 32
 RING_STEP = 0.05
 STEP_PERIODS = 400
-# the transfer sweep's output difference against its target
-TARGET_TOLERANCE_V = 1e-3
 
 # tone: settles for 30 time constants of the poles, then a coherent record of 32 tone periods
 PER_PERIOD = 32
@@ -54,10 +52,6 @@ def read_transfers(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 8 or data.shape[0] < 20 or not np.all(np.isfinite(data)):
         raise spice.SpiceError(f"{path}: expected 8 finite columns of the dc sweep")
-    # each point must hold the servos' target on both otas
-    missed = np.abs(data[:, [1, 5]] - data[:, [0, 4]]).max(axis=1) > TARGET_TOLERANCE_V
-    if np.any(missed):
-        raise spice.SpiceError(f"{path}: the point at {data[np.argmax(missed), 0]:.3f} V does not hold its target")
     return biquad.Transfer(data[:, 1], data[:, 3]), biquad.Transfer(data[:, 5], data[:, 7])
 
 

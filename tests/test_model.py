@@ -116,17 +116,21 @@ def test_missing_and_garbled_transfer_records(tmp_path):
         model_bench.read_transfers(record)
 
 
-def test_a_point_off_its_target_fails(tmp_path):
+def test_a_saturated_end_reads_and_an_unsettled_first_point_fails(tmp_path):
     target = np.linspace(-0.45, 0.45, 31)
-    rows = np.column_stack([target, target, target, 1e-4 * target] * 2)
+    inputs = 1e-4 * target
+    # ota1 saturates above 0.27 V of output, its virtual ground taking the rest
+    output = np.where(target > 0.27, 0.27 + 0.01 * (target - 0.27), target)
+    inputs[target > 0.27] += 1e-2 * (target[target > 0.27] - 0.27)
+    rows = np.column_stack([target, output, target, inputs, target, target, target, 1e-4 * target])
     record = tmp_path / "transfer.txt"
     np.savetxt(record, rows)
-    ota1, ota2 = model_bench.read_transfers(record)
-    assert ota1(0.3) == pytest.approx(3e-5)
-    # the first point left where the transient fallback put it, outputs near zero
+    ota1, _ = model_bench.read_transfers(record)
+    assert ota1(0.27) == pytest.approx(2.7e-5, rel=1e-3)
+    # the first point left where a transient fallback put it, outputs near zero
     rows[0, 1] = rows[0, 5] = 1e-10
     np.savetxt(record, rows)
-    with pytest.raises(spice.SpiceError, match="-0.450 V does not hold its target"):
+    with pytest.raises(ValueError, match="not monotonic"):
         model_bench.read_transfers(record)
 
 
