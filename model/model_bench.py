@@ -49,7 +49,8 @@ def read_transfers(path):
     """OTA1 and OTA2 transfers from the dc sweep's wrdata record."""
     if not path.is_file():
         raise spice.SpiceError(f"no transfer record {path}")
-    data = np.loadtxt(path, ndmin=2)
+    # the sweep's start-up point (model/ota_transfer.sp) is left out
+    data = np.loadtxt(path, ndmin=2)[1:]
     if data.shape[1] != 8 or data.shape[0] < 20 or not np.all(np.isfinite(data)):
         raise spice.SpiceError(f"{path}: expected 8 finite columns of the dc sweep")
     return biquad.Transfer(data[:, 1], data[:, 3]), biquad.Transfer(data[:, 5], data[:, 7])

@@ -111,7 +111,7 @@ def test_missing_and_garbled_transfer_records(tmp_path):
     record = tmp_path / "transfer.txt"
     with pytest.raises(spice.SpiceError, match="transfer.txt"):
         model_bench.read_transfers(record)
-    record.write_text("0 0.1 0 1e-5\n" * 30)
+    record.write_text("0 0.1 0 1e-5\n" * 31)
     with pytest.raises(spice.SpiceError, match="8 finite columns"):
         model_bench.read_transfers(record)
 
@@ -123,19 +123,21 @@ def test_a_saturated_end_reads_and_an_unsettled_first_point_fails(tmp_path):
     output = np.where(target > 0.27, 0.27 + 0.01 * (target - 0.27), target)
     inputs[target > 0.27] += 1e-2 * (target[target > 0.27] - 0.27)
     rows = np.column_stack([target, output, target, inputs, target, target, target, 1e-4 * target])
+    # the sweep's start-up point, left out whatever it holds
+    rows = np.vstack([[-0.455, 0, -0.455, 0, -0.455, 0, -0.455, 0], rows])
     record = tmp_path / "transfer.txt"
     np.savetxt(record, rows)
     ota1, _ = model_bench.read_transfers(record)
     assert ota1(0.27) == pytest.approx(2.7e-5, rel=1e-3)
-    # the first point left where a transient fallback put it, outputs near zero
-    rows[0, 1] = rows[0, 5] = 1e-10
+    # a table point left where a transient fallback put it, outputs near zero
+    rows[1, 1] = rows[1, 5] = 1e-10
     np.savetxt(record, rows)
     with pytest.raises(ValueError, match="not monotonic"):
         model_bench.read_transfers(record)
 
 
 def test_seed_point_is_the_sweep_start():
-    assert model_bench.sweep_start(spice.ROOT / "model" / "ota_transfer.sp") == -0.45
+    assert model_bench.sweep_start(spice.ROOT / "model" / "ota_transfer.sp") == -0.455
 
 
 def test_noise_draws_are_fixed_by_the_seed():
