@@ -19,6 +19,8 @@ OUTPUT_PEAK = 0.3
 RING_SAMPLES = 32
 RING_STEP = 0.05
 STEP_PERIODS = 400
+# temperature step between the seed operating points of the transfer sweep
+SEED_STEP_C = 25
 
 # tone: settles for 30 time constants of the poles, then a coherent record of 32 tone periods
 PER_PERIOD = 32
@@ -29,12 +31,22 @@ AMPLITUDE_ROUNDS = 3
 
 
 def transfers(folder):
-    # the sweep's first point, found at 27 C on the corner's models and supply, seeds it as nodesets
-    start = sweep_start(spice.ROOT / "model" / "ota_transfer.sp")
-    seed = f".control\nalter vtarget {start}\nop\nprint all > transfer_seed.txt\nrusage all\n.endc\n"
-    spice.run("model/ota_transfer.sp", folder, "transfer_seed",
-              header=spice.warm_header(folder, spice.environment_path("SIGNOFF_HEADER")), control=seed)
-    spice.run("model/ota_transfer.sp", folder, "transfer", extra=spice.nodesets(folder / "transfer_seed.txt"))
+    # the sweep's first point is walked from 27 C to the corner's temperature in steps of at most
+    # SEED_STEP_C, each operating point seeding the next as nodesets and the last seeding the sweep:
+    # at ss_cold ngspice finds it neither from scratch nor, under the load-length fault, from 27 C
+    deck = "model/ota_transfer.sp"
+    start = sweep_start(spice.ROOT / deck)
+    header = spice.environment_path("SIGNOFF_HEADER")
+    corner = spice.header_temperature(header)
+    steps = math.ceil(abs(corner - 27) / SEED_STEP_C)
+    seeds = []
+    for index, temperature in enumerate(np.linspace(27, corner, steps + 1)):
+        name = f"transfer_seed{index}"
+        control = f".control\nalter vtarget {start}\nop\nprint all > {name}.txt\nrusage all\n.endc\n"
+        spice.run(deck, folder, name, header=spice.header_at(folder, header, temperature), extra=seeds,
+                  control=control)
+        seeds = spice.nodesets(folder / f"{name}.txt")
+    spice.run(deck, folder, "transfer", extra=seeds)
     return read_transfers(folder / "transfer.txt")
 
 
@@ -49,8 +61,7 @@ def read_transfers(path):
     """OTA1 and OTA2 transfers from the dc sweep's wrdata record."""
     if not path.is_file():
         raise spice.SpiceError(f"no transfer record {path}")
-    # the sweep's start-up point (model/ota_transfer.sp) is left out
-    data = np.loadtxt(path, ndmin=2)[1:]
+    data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 8 or data.shape[0] < 20 or not np.all(np.isfinite(data)):
         raise spice.SpiceError(f"{path}: expected 8 finite columns of the dc sweep")
     return biquad.Transfer(data[:, 1], data[:, 3]), biquad.Transfer(data[:, 5], data[:, 7])

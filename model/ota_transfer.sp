@@ -4,9 +4,7 @@ ota static transfer: both otas in their integrating configuration, the servos wa
 .options num_threads=1 reltol=1e-6 vntol=1e-9 abstol=1e-14
 
 .control
-* the first point is a start-up point that the model leaves out: at ss_cold ngspice may reach it only by its
-* transient fallback, which leaves the servos unsettled, and the sweep converges from there at the next point
-dc vtarget -0.455 0.45 0.005
+dc vtarget -0.45 0.45 0.005
 wrdata transfer.txt v(out1p)-v(out1n) v(g1p)-v(g1n) v(out2p)-v(out2n) v(g2p)-v(g2n)
 rusage all
 .endc

@@ -50,17 +50,29 @@ def flatten(path, given, seen=()):
     return INCLUDE.sub(read, text).replace("$ROOT", str(ROOT))
 
 
-def warm_header(folder, header):
-    """The corner's header at 27 C, for a seed operating point: on the ss models at -40 C and 1.08 V
-    no stepping of ngspice reaches the servo benches' operating point from scratch, and the transient
-    fallback leaves their servos unsettled."""
+def header_at(folder, header, temperature):
+    """The corner's header at another temperature, for a seed operating point."""
     text = Path(header).read_text()
-    warm, count = re.subn(r"^\.temp\s+\S+", ".temp 27", text, flags=re.M | re.I)
+    moved, count = re.subn(r"^\.temp\s+\S+", f".temp {temperature:g}", text, flags=re.M | re.I)
     if count != 1:
         raise SpiceError(f"{header} holds {count} .temp lines, not one")
-    path = Path(folder) / "header_27c.spice"
-    path.write_text(warm)
+    path = Path(folder) / f"header_{temperature:g}c.spice"
+    path.write_text(moved)
     return path
+
+
+def header_temperature(header):
+    found = re.findall(r"^\.temp\s+(\S+)", Path(header).read_text(), flags=re.M | re.I)
+    if len(found) != 1:
+        raise SpiceError(f"{header} holds {len(found)} .temp lines, not one")
+    return float(found[0])
+
+
+def warm_header(folder, header):
+    """The corner's header at 27 C: on the ss models at -40 C and 1.08 V no stepping of ngspice reaches
+    the servo benches' operating point from scratch, and the transient fallback leaves their servos
+    unsettled."""
+    return header_at(folder, header, 27)
 
 
 def nodesets(dump):

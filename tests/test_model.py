@@ -111,7 +111,7 @@ def test_missing_and_garbled_transfer_records(tmp_path):
     record = tmp_path / "transfer.txt"
     with pytest.raises(spice.SpiceError, match="transfer.txt"):
         model_bench.read_transfers(record)
-    record.write_text("0 0.1 0 1e-5\n" * 31)
+    record.write_text("0 0.1 0 1e-5\n" * 30)
     with pytest.raises(spice.SpiceError, match="8 finite columns"):
         model_bench.read_transfers(record)
 
@@ -123,21 +123,19 @@ def test_a_saturated_end_reads_and_an_unsettled_first_point_fails(tmp_path):
     output = np.where(target > 0.27, 0.27 + 0.01 * (target - 0.27), target)
     inputs[target > 0.27] += 1e-2 * (target[target > 0.27] - 0.27)
     rows = np.column_stack([target, output, target, inputs, target, target, target, 1e-4 * target])
-    # the sweep's start-up point, left out whatever it holds
-    rows = np.vstack([[-0.455, 0, -0.455, 0, -0.455, 0, -0.455, 0], rows])
     record = tmp_path / "transfer.txt"
     np.savetxt(record, rows)
     ota1, _ = model_bench.read_transfers(record)
     assert ota1(0.27) == pytest.approx(2.7e-5, rel=1e-3)
-    # a table point left where a transient fallback put it, outputs near zero
-    rows[1, 1] = rows[1, 5] = 1e-10
+    # the first point left where a transient fallback put it, outputs near zero
+    rows[0, 1] = rows[0, 5] = 1e-10
     np.savetxt(record, rows)
     with pytest.raises(ValueError, match="not monotonic"):
         model_bench.read_transfers(record)
 
 
 def test_seed_point_is_the_sweep_start():
-    assert model_bench.sweep_start(spice.ROOT / "model" / "ota_transfer.sp") == -0.455
+    assert model_bench.sweep_start(spice.ROOT / "model" / "ota_transfer.sp") == -0.45
 
 
 def test_noise_draws_are_fixed_by_the_seed():
@@ -148,3 +146,29 @@ def test_noise_draws_are_fixed_by_the_seed():
     other, _ = filter_model.run(np.zeros(64), noise, seed=4)
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
+
+
+def test_transfer_seeds_walk_to_the_corner_temperature(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold\n.temp -40\n.param vdd=1.08\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    temperatures = []
+
+    def run(deck, folder, name, header=None, extra=(), control=None):
+        if name.startswith("transfer_seed"):
+            temperatures.append(spice.header_temperature(header))
+            assert bool(extra) == (len(temperatures) > 1)
+            (folder / f"{name}.txt").write_text("out1p = 0.3\nout1n = 0.75\n")
+        return ""
+
+    monkeypatch.setattr(model_bench.spice, "run", run)
+    monkeypatch.setattr(model_bench, "read_transfers", lambda path: path)
+    model_bench.transfers(tmp_path)
+    assert temperatures == pytest.approx([27, 4.667, -17.667, -40], abs=1e-3)
+
+
+def test_a_header_without_one_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.2\n")
+    with pytest.raises(spice.SpiceError, match="0 .temp lines"):
+        spice.header_at(tmp_path, header, 27)
