@@ -20,7 +20,7 @@ In each bit the trial code is applied in phi1 of the first cycle, and OTA2 is cl
 
 ![trim search](trim_search.png)
 
-The plot shows the search at tt with a planted 5 mV (trim bench, .ci/run of commit a01ddb1, integ2 extracted). The short spikes in the code are instants at which the six trim lines change a little apart. At 20.7 us the bench forces code 32 to read the offset before trim.
+The plot shows the search at tt with a planted 5 mV (trim bench, .ci/run of commit 5ec272f, integ2 extracted). The short spikes in the code are instants at which the six trim lines change a little apart. At 20.7 us the bench forces code 32 to read the offset before trim.
 
 ### Supplies and enable
 
@@ -56,48 +56,48 @@ The transistor cell `pritone` (cells/pritone.spice) holds the analog part. The c
 
 ## Characteristics
 
-Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst case), ff_hot (ff, 1.32 V, 85 C, best case). Every transistor figure below comes from the .ci/run of commit a01ddb1 on a clean clone (2026-12-25), in which signoff/pritone.toml ended SIGNOFF OPEN and signoff/integ2.toml SIGNOFF PASS. "Extracted" means that the bench simulates integ2 from its extracted netlist and the rest as schematic. The model's figures are computed by the model bench from block simulations at the same corner in the same run. Noise figures are estimates.
+Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors at their worst case), ff_hot (ff, 1.32 V, 85 C, best case). Every transistor figure below comes from the .ci/run of commit 5ec272f on a clean clone (2026-12-26), in which signoff/pritone.toml and signoff/integ2.toml both ended SIGNOFF PASS. "Extracted" means that the bench simulates integ2 from its extracted netlist and the rest as schematic. The model's figures are computed by the model bench from block simulations at the same corner in the same run. Noise figures are estimates.
 
 | figure | limit | tt | ss_cold | ff_hot | margin | netlist | bench |
 |---|---|---|---|---|---|---|---|
-| centre frequency, ring after a step, corrected for Q (kHz) | 31.36 to 32.64 | 31.99 | 31.94 | 31.99 | 0.58 kHz | extracted | ring |
+| centre frequency, ring after a step, corrected for Q (kHz) | 31.36 to 32.64 | 31.99 | 32.00 | 31.99 | 0.63 kHz | extracted | ring |
 | Q, ring of the model | 3.6 to 4.4 | 4.02 | 4.02 | 4.02 | 0.38 | model | model |
-| Q of the transistor ring, printed | | 4.02 | 4.03 | 4.02 | | extracted | ring |
-| model centre frequency against the transistors' (%) | -1 to 1 | 0.01 | 0.17 | 0.01 | 0.83% | model | model |
-| THD at 0.6 Vpp differential output, 32 kHz (dBc) | at most -55, stretch -65 at tt | -128.1 | -123.0 | -127.8 | 68.0 dB | model | model |
-| THD of the transistor tone with the filter's ring fitted out, printed (dBc) | | -94.3 | | | | extracted | tone |
-| input-referred noise at 32 kHz, estimate (nV/rtHz) | at most 500, stretch 300 | 492 | 363 | 585 | missed by 85 at ff_hot | estimate | noise |
+| Q of the transistor ring, printed | | 4.02 | 4.02 | 4.02 | | extracted | ring |
+| model centre frequency against the transistors' (%) | -1 to 1 | 0.01 | 0.01 | 0.01 | 0.99% | model | model |
+| THD at 0.6 Vpp differential output, 32 kHz (dBc) | at most -55, stretch -65 at tt | -112.0 | -113.7 | -116.0 | 57.0 dB | model | model |
+| THD of the transistor tone with the filter's ring fitted out, printed (dBc) | | -102.1 | | | | extracted | tone |
+| input-referred noise at 32 kHz, estimate (nV/rtHz) | at most 500, stretch 300 | 399 | 303 | 472 | 28 nV/rtHz; stretch missed | estimate | noise |
 | gain at 32 kHz for 0.6 Vpp output (dB) | 11 to 13, tt | 12.07 | | | 0.93 dB | extracted | tone |
-| supply current while filtering (uA) | at most 280, tt | 248.4 | | | 31.6 uA | extracted | tone |
-| OTA2 offset after trim, 20 seeds at 1.08 V each at -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | | | | -0.30 to 0.36 at -40 C, -0.31 to 0.40 at 27 C, -0.34 to 0.44 at 85 C; 0.56 mV | extracted | trim |
-| OTA2 offset before trim, same runs, printed (mV) | | | | | -5.94 to -3.71 | extracted | trim |
+| supply current while filtering (uA) | at most 280, tt | 258.6 | | | 21.4 uA | extracted | tone |
+| OTA2 offset after trim, 20 seeds at 1.08 V each at -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | | | | -0.42 to 0.22 at -40 C, -0.45 to 0.24 at 27 C, -0.30 to 0.33 at 85 C; 0.55 mV | extracted | trim |
+| OTA2 offset before trim, same runs, printed (mV) | | | | | -5.67 to -4.10 | extracted | trim |
 | calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 | 16.6 | 16.6 | 8.4 us | extracted | trim |
-| trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.6 | 20.8 | 22.4 | 4.8 mV | schematic | trimdac |
-| trim span of the drawn integ2 alone, input-referred (mV) | at least 16 | 21.8 | 20.0 | 21.6 | 4.0 mV | extracted | integ2_trim |
-| OTA1 unity-gain bandwidth (MHz) | at least 5 | 8.1 | 13.4 | 6.4 | 1.4 MHz | schematic | ota_ac |
-| OTA2 unity-gain bandwidth (MHz) | at least 5 | 12.3 | 22.9 | 8.9 | 3.9 MHz | schematic | ota_ac |
-| OTA1 differential phase margin (deg) | at least 60 | 80.5 | 93.9 | 67.8 | 7.8 deg | schematic | ota_ac |
-| OTA2 differential phase margin (deg) | at least 60 | 95.4 | 99.1 | 84.4 | 24.4 deg | schematic | ota_ac |
-| OTA1, OTA2 common-mode phase margin (deg) | at least 45 | 76.3, 87.0 | 83.5, 102.9 | 71.5, 83.5 | 26.5 deg | schematic | ota_ac |
+| trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.3 | 20.7 | 22.0 | 4.7 mV | schematic | trimdac |
+| trim span of the drawn integ2 alone, input-referred (mV) | at least 16 | 21.9 | 20.7 | 21.2 | 4.7 mV | extracted | integ2_trim |
+| OTA1 unity-gain bandwidth (MHz) | at least 5 | 8.5 | 13.2 | 6.9 | 1.9 MHz | schematic | ota_ac |
+| OTA2 unity-gain bandwidth (MHz) | at least 5 | 10.8 | 18.3 | 8.5 | 3.5 MHz | schematic | ota_ac |
+| OTA1 differential phase margin (deg) | at least 60 | 77.9 | 89.2 | 67.1 | 7.1 deg | schematic | ota_ac |
+| OTA2 differential phase margin (deg) | at least 60 | 88.0 | 97.4 | 77.0 | 17.0 deg | schematic | ota_ac |
+| OTA1, OTA2 common-mode phase margin (deg) | at least 45 | 75.8, 82.0 | 80.2, 91.0 | 72.1, 79.1 | 27.1 deg | schematic | ota_ac |
 | switch residue, rising and falling steps (%) | at most 0.05 | 8.5e-6, 4.7e-6 | 2.9e-6, 2.9e-6 | 2.6e-5, 4.3e-5 | met | schematic | tgate |
 | bias start-up to 2% (us) | at most 10 | 2.02 | 2.05 | 2.01 | 7.9 us | schematic | startup |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met | RTL | logic |
 | setup and hold slack of the routed logic, slow and fast library corners (ns) | at least 0 | | | | 4.280, 0.341 slow; 4.586, 0.113 fast | routed | flow |
 | routing violations | 0 | 0 | | | met | routed | flow |
-| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.034 | 0.058 | 0.015 | 4.9 mV | extracted | reset |
-| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row) | -0.28 | -0.02 | -0.28 | 0.72 mV | extracted | trim_filter |
-| OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | -0.24 | 0.00 | 0.43 | 0.57 mV | extracted | trim |
-| OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row) | 0.50 | 0.14 | 0.42 | 0.50 mV | extracted | trim |
-| trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 19.82 to 27.82 | | | 3.82 mV | schematic | trimdac |
-| trim step across codes 15, 31 and 47, 20 seeds at tt (LSB) | 0.5 to 1.5 (own rows) | 0.87 to 1.10, 0.71 to 1.17, 0.87 to 1.10 | | | 0.21 LSB | schematic | trimdac |
-| filter output offset, ring and whole-filter trim, printed (mV) | | -0.20, -0.41 | 0.58, -0.12 | -0.20, -0.40 | | extracted | ring, trim_filter |
+| VCMO shift in reset with 20 mV on OTA1 (mV) | at most 5 (own row) | 0.045 | 0.074 | 0.020 | 4.9 mV | extracted | reset |
+| OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row) | 0.21 | -0.28 | 0.20 | 0.72 mV | extracted | trim_filter |
+| OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | 0.23 | -0.26 | 0.20 | 0.74 mV | extracted | trim |
+| OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row) | 0.27 | -0.12 | 0.20 | 0.73 mV | extracted | trim |
+| trim span, 20 seeds at tt (mV) | at least 16 (own rows) | 19.04 to 24.39 | | | 3.04 mV | schematic | trimdac |
+| trim step across codes 15, 31 and 47, 20 seeds at tt (LSB) | 0.5 to 1.5 (own rows) | 0.81 to 1.10, 0.77 to 1.07, 0.81 to 1.10 | | | 0.23 LSB | schematic | trimdac |
+| filter output offset, ring and whole-filter trim, printed (mV) | | -0.20, 0.55 | -0.17, -0.01 | -0.21, 0.49 | | extracted | ring, trim_filter |
 | comparator offset, sigma of 20 seeds, printed (mV) | | 2.21 | | | | schematic | strongarm_offset |
-| integ2 DRC, LVS | 0 errors, match | | | | 0 errors, 356 devices and 30 ports match | layout | signoff/integ2.toml |
+| integ2 DRC, LVS | 0 errors, match | | | | 0 errors, 241 devices match uniquely | layout | signoff/integ2.toml |
 | clock and logic couplings into integ2's sensitive nets, p side against n side | within 0.05 fF (own gate) | | | | 0 of 284 pairs over, worst 0.049 fF | extracted | scripts/couplings.py |
-| integ2 alone at code 32: offset referred to V1, OTA2's output common mode against VCMO, supply current (mV, mV, uA); tt at 1.08 and 1.32 V, ff_hot | printed | -0.20, +10.2, 104 at 1.08 V; -0.20, -14.2, 114 at 1.32 V | | -0.22, -22.2, 155 | | extracted | integ2_offset (``signoff sim``, commit c5d5f26) |
+| integ2 alone at code 32: offset referred to V1, OTA2's output common mode against VCMO, supply current at the corner's supply (mV, mV, uA) | printed | -0.17, -9.1, 122 | | -0.19, -29.3, 174 | | extracted | integ2_offset (``signoff sim signoff/integ2.toml``, commit 3155898) |
 | bias core current from 1.08 to 1.32 V (%) | printed | +0.39 | +0.40 | +0.38 | | schematic | bias_supply (``signoff sim``) |
 
-Every one of the 60 trim runs ends. Before integ2 was redrawn and the bias core cascoded, three of them stopped in ngspice with "timestep too small", whose cause is not fixed (design notes, Simulator stops). The noise estimate misses at ff_hot (design notes, Noise).
+Every one of the 60 trim runs, every ring and the tone end. Before integ2 was redrawn and the bias core cascoded, three trim runs stopped in ngspice with "timestep too small", whose cause is not fixed (design notes, Simulator stops); in the first .ci/run with the present OTAs the reset bench stopped at ss_cold, and it now bounds its steps at 10 ns.
 
 ![ring after release at the three corners](ring.png)
 
@@ -115,16 +115,16 @@ The capacitor units come from scripts/capunits.py, which also types out the arra
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Q | 4.019 | 4.020 | 4.018 |
-| f0 (kHz) | 31.994 | 31.994 | 31.993 |
-| f0 of the model's 32-sample transistor ring (kHz) | 31.990 | 31.939 | 31.990 |
-| f0 error (%) | 0.01 | 0.17 | 0.01 |
-| THD at 0.6 Vpp (dBc) | -128.1 | -123.0 | -127.8 |
-| OTA1, OTA2 gain at zero output, from the dc sweep (dB) | 81.5, 79.6 | 82.7, 81.3 | 79.9, 77.6 |
+| Q | 4.020 | 4.021 | 4.019 |
+| f0 (kHz) | 31.994 | 31.995 | 31.994 |
+| f0 of the model's 32-sample transistor ring (kHz) | 31.990 | 31.993 | 31.989 |
+| f0 error (%) | 0.01 | 0.01 | 0.01 |
+| THD at 0.6 Vpp (dBc) | -112.0 | -113.7 | -116.0 |
+| OTA1, OTA2 gain at zero output, from the dc sweep (dB) | 82.9, 81.4 | 85.0, 83.8 | 81.0, 78.8 |
 
-The 32-sample transistor ring is the start of the ring bench's own record (the same deck, the same largest step), and its f0 lies within 0.01% of the 250-sample ring at every corner (31.990 against 31.990, 31.939 against 31.937, 31.990 against 31.990 kHz). It takes 386 to 398 s of ngspice time and 59000 timepoints a corner, against 2245 s and 303000 for the ring bench at tt.
+The 32-sample transistor ring is the start of the ring bench's own record (the same deck, the same largest step), and its f0 lies within 0.02% of the 250-sample ring at every corner (31.990 against 31.989, 31.993 against 31.999, 31.989 against 31.989 kHz). It takes 379 to 386 s of ngspice time and 59000 timepoints a corner, against 2127 s and 212000 for the ring bench at tt. The sweep's first point is found at 27 C on the corner's models and supply and walked to the corner's temperature in steps of at most 25 C, each operating point seeding the next, because at ss_cold ngspice does not find it from scratch (design notes, Model).
 
-The model carries only the OTAs' static transfer as a nonlinearity, so its THD is far below the transistors'. The transfer is taken with each OTA's output common mode held at VCMO by the sweep's servo. In the filter V1's common mode sits within 9 mV of VCMO at tt (copies of the whole-filter trim, 2026-12-25). The tone bench at tt gives -94 dBc with the filter's own ring fitted out, which is the switches' and settling's share as well.
+The model carries only the OTAs' static transfer as a nonlinearity, so its THD is far below the transistors'. The transfer is taken with each OTA's output common mode held at VCMO by the sweep's servo. In the filter V1's common mode sits within 9 mV of VCMO at tt (copies of the whole-filter trim, 2026-12-25). The tone bench at tt gives -102.1 dBc with the filter's own ring fitted out, which is the switches' and settling's share as well.
 
 ![frequency response](response.png)
 
@@ -191,11 +191,11 @@ With ideal ratios these give 31.997 kHz and a Q of 4.02.
 
 ## Layout of integ2
 
-integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 246.7 um by 622.1 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. Every other device with a p/n twin sits beside its twin, the p one drawn flipped, and a switch across a pair (the clear gates) is drawn as two halves facing each other, so that each side sees the same neighbours. Every p/n net and OTA2's CMFB nodes run on Metal3 tracks and Metal4 trunks between vss shields, the two partners side by side and swapping order from channel to channel. The two sides of OTA2's virtual ground (wg, c2t and cbt) have a shield between the partners as well, because a capacitance between them counts twice against C2 in OTA2's noise gain. Each device row has substrate or well ties at both ends and at least every 32 um.
+integ2 is drawn by scripts/layout_integ2.py from the cell netlists with the kit's PCells: 248.7 um by 647.9 um. The C2 and CB units form one common-centroid array inside a ring of dummy units, the 63 DAC units and the half unit form a common-centroid array, and the OTA2 and comparator input pairs are interdigitated. Every other device with a p/n twin sits beside its twin, the p one drawn flipped, and a switch across a pair (the clear gates) is drawn as two halves facing each other, so that each side sees the same neighbours. Every p/n net and OTA2's CMFB nodes run on Metal3 tracks and Metal4 trunks between vss shields, the two partners side by side and swapping order from channel to channel. The two sides of OTA2's virtual ground (wg, c2t and cbt) have a shield between the partners as well, because a capacitance between them counts twice against C2 in OTA2's noise gain. Each device row has substrate or well ties at both ends and at least every 32 um.
 
-The couplings of integ2's clock and logic nets (and of C2's bottom plates onto its top plates) into o1, wg, c2t, c2b, v2, cmref, cmfb and the comparator's nodes are listed from Magic's extraction by scripts/couplings.py, which `make check` runs. Every pair matches its twin within 0.05 fF (284 pairs, worst 0.049 fF, cmp and cmpb into the decision nodes). The DAC's code lines are listed but not bounded, because they change only in the cycle that sets clr and the clear that follows shorts o1 and v2 (their largest difference is 0.043 fF). Couplings into a net without a twin are listed alone. The largest are cmpclk into the comparator's source (2.9 fF) and phi1 and phi1b into cmref (2.7 and 2.5 fF), which come from the switches' own gates.
+The couplings of integ2's clock and logic nets (and of C2's bottom plates onto its top plates) into o1, wg, c2t, c2b, v2, cmref, cmfb and the comparator's nodes are listed from Magic's extraction by scripts/couplings.py, which `make check` runs. Every pair matches its twin within 0.05 fF (284 pairs, worst 0.049 fF). The DAC's code lines are listed but not bounded, because they change only in the cycle that sets clr and the clear that follows shorts o1 and v2 (their largest difference is 0.043 fF). Couplings into a net without a twin are listed alone. The largest are cmpclk into the comparator's source (3.1 fF) and phi1 and phi1b into cmref (2.7 and 1.2 fF), which come from the switches' own gates.
 
-avdd and vss enter on 5 um Metal4 trunks with pins at their lower ends and feed 1.2 um Metal3 tracks in every channel. scripts/rails.py (`make rails`) measures from the drawn GDS 21.7 ohm from the avdd pin to the far end of its farthest track and 24.1 ohm for vss, with the kit's typical sheet and via resistances. If integ2's whole current flowed to that far end (155 uA, integ2_offset at ff_hot) the static drop would be 3.4 and 3.7 mV. Every figure of this section is from commit c5d5f26, from the drawn or extracted layout.
+avdd and vss enter on 5 um Metal4 trunks with pins at their lower ends and feed 1.2 um Metal3 tracks in every channel. scripts/rails.py (`make rails`) measures from the drawn GDS 22.3 ohm from the avdd pin to the far end of its farthest track and 24.6 ohm for vss, with the kit's typical sheet and via resistances. If integ2's whole current flowed to that far end (174 uA, integ2_offset at ff_hot, commit 3155898) the static drop would be 3.9 and 4.3 mV (rails.py with --current-ua 174, run by hand); `make rails` still prints the drop at its default of 155 uA, the current of the OTA2 before this one. Every figure of this section is from the .ci/run of commit 5ec272f, from the drawn or extracted layout, but for that current.
 
 ![integ2 layout](integ2_layout.png)
 

@@ -130,7 +130,7 @@ With integ2 redrawn balanced and the bias core cascoded, every one of the 60 run
 - The OTA transfer deck first ran its dc sweep at reltol = 1e-7 and vntol = 1e-11, and the operating point failed (source stepping and the transient fallback both). At reltol = 1e-6 and vntol = 1e-9 it converges at every corner, and the input difference, some 25 uV at 0.3 V of output, still resolves to below 0.1%.
 - The model's transistor ring first stopped at once ("unknown subckt" for the clock buffer), because a command bench gets only the cells that it lists and the kit's standard cells are not among them. The model's decks now include the kit's standard-cell netlist.
 - The first circuit fault of the model (the ota's first-stage loads at a tenth of their length) made OTA1 of the final sizing reach only 0.27 V of output, and the model stopped on an output outside its transfer table instead of reading a figure. An OTA now saturates at the ends of its table, with its virtual ground taking the rest of the charge, and a record with real poles reads as a Q below 0.5: the fault reads Q = 0.17 and a THD of -8.5 dBc at tt (transfer record of `signoff sim` on the patched copy, 2026-12-25).
-- With the new OTA sizes (commit 0b7444e) the model bench failed at ss_cold: "OTA transfer is not monotonic over its table". The sweep's first point (-0.45 V) found no operating point by gmin or source stepping, and ngspice's transient fallback left the servos unsettled, with both OTAs' outputs near zero; the next point converged from there, so only the first row was wrong. The first point is now found at 27 C on the corner's models and supply and seeds the sweep as nodesets, as the noise bench's phase decks are seeded, and a point whose output misses its target by more than 1 mV fails the bench by name. At ss_cold the first row then reads -0.44995 V for a target of -0.45 V, and q, thd and f0_agreement are 4.021, -113.7 dBc and +0.007% (`signoff sim signoff/pritone.toml model --corner ss_cold`, commit 146ff4b).
+- With the new OTA sizes (commit 0b7444e) the model bench failed at ss_cold: "OTA transfer is not monotonic over its table". The sweep's first point (-0.45 V) found no operating point by gmin or source stepping, and ngspice's transient fallback left the servos unsettled, with both OTAs' outputs near zero; the next point converged from there, so only the first row was wrong. Seeding that point with the operating point found at 27 C on the corner's models and supply fixed the clean design (commit 146ff4b), but under the load-length fault the point at -40 C again fell to the transient fallback, and the sweep then stayed on the wrong state for several points (commit 3155898; starting the sweep one point early, commit 05727b7, did not help either). Walking the seed from 27 C to the corner's temperature in steps of at most 25 C (27, 4.7, -17.7 and -40 C at ss_cold), each operating point seeding the next, gives the sweep a first point that converges directly, with and without the fault (`signoff sim signoff/pritone.toml model --corner ss_cold` on the project and on a patched copy). A check that each point holds its target was tried and dropped, because under the fault the OTA saturates short of its target, which the model reads as saturation.
 
 ## Noise
 
