@@ -140,8 +140,8 @@ The plan was reviewed before design by reading and hand calculation, against the
    * - RV11
      - minor
      - The offset before trim was not printed, and the datasheet gave no window in which outp and outn are valid.
-     - The trim bench holds the DAC at code 32 (its first trial, half low) from a set time after done and prints offset_untrimmed_mv from the last samples; the datasheet gives the valid window.
-     - trim at tt, extracted integ2: untrimmed -5.35 mV, trimmed -0.42 mV with the planted 5 mV. Tone at tt (schematic integ2): outp and outn are within 0.6 mV of their held value from 154 ns after the clock rises until it falls, and step by up to 55 mV after the fall.
+     - The trim bench holds the DAC at code 32 (its first trial, half low) from a set time after done and prints offset_untrimmed_mv from the last samples. The datasheet's window from 160 ns after clk rises fails at tt and ss_cold with the present OTA1 and was withdrawn, and outp and outn are given as valid at clk's falling edge.
+     - trim at tt, extracted integ2: untrimmed -5.35 mV, trimmed -0.42 mV with the planted 5 mV. Tone at tt (schematic integ2, before OTA1 was widened): outp and outn are within 0.6 mV of their held value from 154 ns after the clock rises until it falls, and step by up to 55 mV after the fall.
    * - RV12
      - serious
      - The tone's THD was read over a window in which the filter's own ring had not died out, so its leakage read as distortion.

@@ -33,7 +33,7 @@ integ2 is drawn and extracted; every bench that holds it simulates its extracted
 | supply current while filtering (uA) | at most 280, tt | 258.6 | integ2 extracted | 21.4 uA, met |
 | OTA2 input-referred offset after trim, 60 seeds at 1.08 V and -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | -0.42 to 0.22 at -40 C, -0.45 to 0.24 at 27 C, -0.30 to 0.33 at 85 C; every run ends | integ2 extracted | 0.55 mV, met |
 | OTA2 input-referred offset before trim, same runs, code 32 (mV) | printed | -5.67 to -4.10 | integ2 extracted | printed |
-| calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 / 16.6 / 16.6 | integ2 extracted | 8.4 us, met |
+| calibration time from en with both supplies at or above 1.08 V, run with en at the start of a 2 us ramp (us) | at most 25 | 16.6 / 16.6 / 16.6 | integ2 extracted | 8.4 us, met |
 | OTA2 offset after trim, en with a 50 us ramp (mV) | -1 to 1 (own row) | 0.23 / -0.26 / 0.20 | integ2 extracted | 0.74 mV, met |
 | OTA2 offset after trim at 1.08 V, then avdd at 1.32 V (mV) | -1 to 1 (own row, RV3) | 0.27 / -0.12 / 0.20 | integ2 extracted | 0.73 mV, met |
 | OTA2 offset after trim with integ1 in place (mV) | -1 to 1 (own row, DR4) | 0.21 / -0.28 / 0.20 | integ2 extracted | 0.72 mV, met |

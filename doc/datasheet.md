@@ -26,6 +26,8 @@ The plot shows the search at tt with a planted 5 mV (trim bench, .ci/run of comm
 
 avdd and dvdd run from 1.08 to 1.32 V. en may rise together with the supplies when both reach 1.08 V within 50 us. On slower ramps en must rise only after both supplies are above 1.08 V, because on a 100 us ramp at ss_cold the search ended while avdd was still near 0.82 V and left 4.9 mV (run once at ss_cold on 2026-12-24, schematic, read at V1): ready's replica of the OTA2 pair does not hold the search back far enough.
 
+The calibration time counts from en with both supplies at or above 1.08 V. When en rises together with the supplies on a slow ramp, the search waits for ready, so done comes more than 25 us after en on a 50 us ramp, although the trim itself is met there (OTA2 offset after trim, en with a 50 us ramp, Characteristics). A system that raises en with the supplies must therefore wait for done rather than for a fixed time.
+
 The trim step is a copy of the bias core current into a poly resistor, so the step itself does not follow the supply. The bias core is cascoded and its current moves by less than 0.5% from 1.08 to 1.32 V. The LSB still rises 1.9 to 3.1% over that range through the DAC's own copy of the core current, so the correction of a code near either end of the span differs by up to about 1 LSB between the two supplies.
 
 ## Offset and trim
@@ -36,7 +38,7 @@ The filter's output offset is the differential level that V1 settles to, and is 
 
 ## Output timing
 
-outp and outn are valid while clk is high, from 160 ns after its rising edge until its falling edge. After the falling edge the outputs step by up to 55 mV while the first integrator takes its next charge. The tone bench at tt (0.6 Vpp differential, `signoff sim signoff/pritone.toml tone --corner tt` of 2026-12-24, integ2 as schematic) settles within 0.6 mV of the held value 154 ns after the rising edge at worst over 50 cycles. That run predates the wider OTA1 and was not repeated.
+outp and outn hold V1 while clk is high and are valid at its falling edge, where the second integrator samples them. With 1 pF on each output they have not settled to within 0.6 mV of that value 160 ns after clk rises at tt and at ss_cold. A circuit that reads them should sample them just before clk falls. After the falling edge the outputs move towards their next value while the first integrator takes its next charge.
 
 ## Ports
 
@@ -71,7 +73,7 @@ Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors 
 | supply current while filtering (uA) | at most 280, tt | 258.6 | | | 21.4 uA | extracted | tone |
 | OTA2 offset after trim, 20 seeds at 1.08 V each at -40, 27, 85 C, planted 5 mV (mV) | -1 to 1 | | | | -0.42 to 0.22 at -40 C, -0.45 to 0.24 at 27 C, -0.30 to 0.33 at 85 C; 0.55 mV | extracted | trim |
 | OTA2 offset before trim, same runs, printed (mV) | | | | | -5.67 to -4.10 | extracted | trim |
-| calibration time from en at the start of a 2 us ramp (us) | at most 25 | 16.6 | 16.6 | 16.6 | 8.4 us | extracted | trim |
+| calibration time from en with both supplies at or above 1.08 V, run with en at the start of a 2 us ramp (us) | at most 25 | 16.6 | 16.6 | 16.6 | 8.4 us | extracted | trim |
 | trim span, mid code to code 0 and to code 63 (mV) | at least 16 | 22.3 | 20.7 | 22.0 | 4.7 mV | schematic | trimdac |
 | trim span of the drawn integ2 alone, input-referred (mV) | at least 16 | 21.9 | 20.7 | 21.2 | 4.7 mV | extracted | integ2_trim |
 | OTA1 unity-gain bandwidth (MHz) | at least 5 | 8.5 | 13.2 | 6.9 | 1.9 MHz | schematic | ota_ac |
