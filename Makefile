@@ -88,11 +88,16 @@ review:
 tone: all
 	$(SIGNOFF) sim signoff/pritone.toml tone --corner tt
 
-# both configurations run side by side; each log is printed whole once both have ended
+# both configurations run side by side; each log is printed whole once both have ended.
+# signoff shares its cores evenly between a configuration's faults, so the cores are rounded up to a
+# multiple of their count: pritone's load-length fault then reruns the model at its three corners at once
+CORES ?= $(shell nproc)
 check: all test rules couplings rails
 	@mkdir -p build/check; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	  faults=$$(grep -c '^\[\[fault\]\]' $$config); faults=$$((faults > 0 ? faults : 1)); \
+	  cores=$$(( ($(CORES) + faults - 1) / faults * faults )); \
+	  ( $(SIGNOFF) run $$config -j $$cores > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
 	done; wait; status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
 	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \

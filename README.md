@@ -82,7 +82,7 @@ Set up and run the filter's main bench (the tone at the centre frequency, typica
 
     make all && signoff sim signoff/pritone.toml tone --corner tt
 
-Run the tests, which run `signoff run` whole on every configuration in signoff/ (side by side), print signoff/pending, and sum the ngspice time, iterations and accepted timepoints of every run from its rusage lines (scripts/runcost.py):
+Run the tests, which run `signoff run` whole on every configuration in signoff/ (side by side, each given the machine's cores rounded up to a multiple of its fault count, nine on 8 cores for signoff/pritone.toml, so that its load-length fault reruns the model's three corners at once), print signoff/pending, and sum the ngspice time, iterations and accepted timepoints of every run from its rusage lines (scripts/runcost.py):
 
     make check
 

@@ -109,6 +109,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - The reset bench at ss_cold stopped in the .ci/run of commit 0b7444e, the first with the new OTA sizes: the run with 20 mV planted on OTA1 stopped at 0.9655 us of the supply ramp ('timestep too small', trouble with node avdd), and its measures then read the failed record (vcmo_shift_mv = 545). The bench has no XSPICE device, and its step bound was the default 20 ns. A copy of that run folder runs through with the step bounded at 10 ns (0.074 mV, 40101 iterations) and at 5 ns (0.094 mV, 41874 iterations); the runs at tt and ff_hot with 10 ns are given in the README. The bench now bounds its steps at 10 ns. As with the other stops, this moves the step sequence and does not remove the cause (rv2_cause).
 
+## Run time
+
+- The .ci/run of commit fdcc30e took 7465 s on 8 cores of a slower machine, over the 7200 s at which CI stops a run. Its log gives 5920 s for pritone's spec check and 1502 s for its faults check. signoff gives each fault of a configuration an equal share of the cores it was given, two of eight for pritone's three faults, so the load-length fault reran the model bench at its three corners two at a time, about 750 s each, with most cores idle. `make check` now gives each configuration its cores rounded up to a multiple of its fault count, nine for pritone, so those three corners run at once.
+- Measured on copies of a trim run folder (the first 4 us of the trim at tt, 2026-12-26): one run alone takes 29 s, and each of eight at once 41 to 50 s. A plain compute loop runs eight at once as fast as one, so the runs slow each other through memory rather than cores (`showmod` lists one PSP model card for each kit transistor). Nine at once finished 5 to 8% more runs an hour than eight, by the wall clock, and twelve no more than eight.
+- On that machine the tone took 51 of its 60 minutes and each ring about 77 of its 100, so a slightly slower machine would have stopped them. Their time-outs are now 100 and 150 minutes; the work of each run is unchanged.
+- Glibc's huge-page malloc (GLIBC_TUNABLES=glibc.malloc.hugetlb=1) made no difference to eight runs at once (42.0 s each with and without, four batches of each), so it is not used.
+
 ## Trimmed offset
 
 offset_trimmed (60 seeds at 1.08 V and -40, 27 and 85 C, planted 5 mV, integ2 extracted) missed in every whole run before integ2 was redrawn balanced. The attempts, each with its run:
