@@ -62,7 +62,7 @@ integ2 is drawn balanced: each device with a p/n twin sits beside its twin with 
 
 OTA2 runs at 10 uA a side with 4 pF of Miller capacitance and OTA1 at 15 uA a side with 6 pF, and the output current sources of both are in strong inversion on a diode of their own, because the noise bench's device breakdown shows the noise held on CB, C3 and CA to come mostly from the OTAs' pairs, nulling resistors, loads and output devices over their closed-loop bandwidth. The trim DAC's unit current doubled with OTA2's pair current, so that the span referred to OTA2's input keeps its value. Against the .ci/run of commit a01ddb1 the estimate fell from 492, 363 and 585 to 399, 303 and 472 nV/rtHz at tt, ss_cold and ff_hot, and the supply current at tt rose from 248.4 to 258.6 uA. The noise that CA and CB hold at ff_hot stays above the plan's budget column (listed, rp3_budget; doc/design_notes.md, Noise).
 
-The whole `.ci/run` of commit 5ec272f took 58 minutes (3457 s) of wall time on 8 cores and ended green. The `.ci/run` of commit fdcc30e, which changes documents alone, took 124 minutes (7465 s) on 8 cores and ended green, with both configurations SIGNOFF PASS and every row of signoff/pritone.toml at the figure of the table above. Its runs counted the same work (211698 accepted timepoints for the ring at tt against about 212000) but summed 51755 s of ngspice time against 23353 s. Each timepoint cost about 2.1 times as much of ngspice time as in the run of 5ec272f, and this run took longer than the 120 minutes at which CI stops a run. scripts/runcost.py now counts every ngspice run, the decks that the model and noise benches write and run included (a deck NAME.sp with its log NAME.log beside it), and prints timepoints, iterations and seconds by bench. In the `.ci/run` of commit 3155898, whose benches are those of 5ec272f but for the seed of the model's transfer sweep, the 169 runs add up to 22805 s of ngspice time (elapsed time of each single-threaded run while the two configurations shared the cores): 6484 s for the three rings, 1349 s for the tone, 9477 s for the 69 trim runs, 500 s for trim_filter, 1287 s for integ2_trim, 1160 s for the model bench (three transfer sweeps with their seeds and three 32-sample rings), 766 s for its fault run, 577 s for the comparator's 20 seeds, 708 s for trimdac, 265 s for reset, 158 s for the noise bench at the three corners, and 75 s for ota_ac, startup and tgate. The `.ci/run` of commit 5ec272f sums 23353 s over 182 runs. That is about 190 minutes on 2 cores, over the budget of 12000 s (listed, run_cost). The one lever of the plan, xtrtol = 7 with every step bounded at 20 ns, cut a trim run's iterations by 37% and its timepoints by half, and the eight-seed set at -40 C ran through, but the whole trim bench at tt then stopped 3 of 63 runs and the ring at ss_cold stopped at 18.08 us, so it is not taken (doc/design_notes.md, Simulator stops). The counts name the rings (28%) and the trims (42%) next. Earlier `.ci/run`s of this change: 3201 s of wall time (commit 0b7444e: the reset bench stopped at ss_cold and the model's transfer sweep failed there), 2632 s (commit 146ff4b: the load-length fault could not be read at tt and ff_hot), 3038 s (commit 3155898: that fault could not be read at ss_cold) and one of commit 05727b7, stopped by hand after a few minutes when a copy showed the same fault unread at ss_cold; each cause is fixed in the next commit (doc/design_notes.md, Model and Simulator stops). The `.ci/run` of commit a01ddb1 took 57 minutes (3398 s).
+The whole `.ci/run` of commit 5ec272f took 58 minutes (3457 s) of wall time on 8 cores and ended green. The `.ci/run` of commit fdcc30e, which changes documents alone, took 124 minutes (7465 s) on 8 cores and ended green, with both configurations SIGNOFF PASS and every row of signoff/pritone.toml at the figure of the table above. Its runs counted the same work (211698 accepted timepoints for the ring at tt against about 212000) but summed 51755 s of ngspice time against 23353 s. Each timepoint cost about 2.1 times as much of ngspice time as in the run of 5ec272f, and this run took longer than the 120 minutes at which CI stops a run. On that machine pritone's spec check took 5920 s and its faults check 1502 s, because signoff gave each of the three faults two of the eight cores and the load-length fault reran the model's three corners two at a time (doc/design_notes.md, Run time). The `.ci/run` of commit 19d3fc9, which gives that configuration nine cores so that the three corners run at once, and raises the ring's and the tone's time-outs, took 99 minutes (5930 s) on the same machine and ended green, with both configurations SIGNOFF PASS and the figures of the table above. Every bench counted the same iterations and timepoints as in the run of fdcc30e (16583158 and 4372728 in all), its spec check took 5234 s and its faults check 657 s, and its runs sum 51045 s of ngspice time. scripts/runcost.py now counts every ngspice run, the decks that the model and noise benches write and run included (a deck NAME.sp with its log NAME.log beside it), and prints timepoints, iterations and seconds by bench. In the `.ci/run` of commit 3155898, whose benches are those of 5ec272f but for the seed of the model's transfer sweep, the 169 runs add up to 22805 s of ngspice time (elapsed time of each single-threaded run while the two configurations shared the cores): 6484 s for the three rings, 1349 s for the tone, 9477 s for the 69 trim runs, 500 s for trim_filter, 1287 s for integ2_trim, 1160 s for the model bench (three transfer sweeps with their seeds and three 32-sample rings), 766 s for its fault run, 577 s for the comparator's 20 seeds, 708 s for trimdac, 265 s for reset, 158 s for the noise bench at the three corners, and 75 s for ota_ac, startup and tgate. The `.ci/run` of commit 5ec272f sums 23353 s over 182 runs. That is about 190 minutes on 2 cores, over the budget of 12000 s (listed, run_cost). The one lever of the plan, xtrtol = 7 with every step bounded at 20 ns, cut a trim run's iterations by 37% and its timepoints by half, and the eight-seed set at -40 C ran through, but the whole trim bench at tt then stopped 3 of 63 runs and the ring at ss_cold stopped at 18.08 us, so it is not taken (doc/design_notes.md, Simulator stops). The counts name the rings (28%) and the trims (42%) next. Earlier `.ci/run`s of this change: 3201 s of wall time (commit 0b7444e: the reset bench stopped at ss_cold and the model's transfer sweep failed there), 2632 s (commit 146ff4b: the load-length fault could not be read at tt and ff_hot), 3038 s (commit 3155898: that fault could not be read at ss_cold) and one of commit 05727b7, stopped by hand after a few minutes when a copy showed the same fault unread at ss_cold; each cause is fixed in the next commit (doc/design_notes.md, Model and Simulator stops). The `.ci/run` of commit a01ddb1 took 57 minutes (3398 s).
 
 Not met, and so on the pending list: the plan's budget for the noise held on CA and CB (the noise row itself is met), the run time, the plan's 0.6 mV LSB and the LSB's supply dependence, the later work of the specification (programmable Q, second channel) with its review cases, and the cause of the simulator stops (rv2_cause). Every one of the 60 trim runs and every ring and tone ended in this run. The layout fault (a Metal1 gate pad under the minimum area) is caught by drc. The circuit faults are a nulling resistor drawn ten times wide, caught by OTA1's phase margin (28 to 29 deg), and first-stage loads at a tenth of their length, caught by the model's Q (3.35 at tt and 0.51 at ff_hot, with 4.02 at ss_cold, where the shorter loads still leave gain enough), and the logic fault is a clear raised only once, caught by the self-checking bench.
 

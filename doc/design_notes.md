@@ -111,8 +111,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Run time
 
-- The .ci/run of commit fdcc30e took 7465 s on 8 cores of a slower machine, over the 7200 s at which CI stops a run. Its log gives 5920 s for pritone's spec check and 1502 s for its faults check. signoff gives each fault of a configuration an equal share of the cores it was given, two of eight for pritone's three faults, so the load-length fault reran the model bench at its three corners two at a time, about 750 s each, with most cores idle. `make check` now gives each configuration its cores rounded up to a multiple of its fault count, nine for pritone, so those three corners run at once.
-- Measured on copies of a trim run folder (the first 4 us of the trim at tt, 2026-12-26): one run alone takes 29 s, and each of eight at once 41 to 50 s. A plain compute loop runs eight at once as fast as one, so the runs slow each other through memory rather than cores (`showmod` lists one PSP model card for each kit transistor). Nine at once finished 5 to 8% more runs an hour than eight, by the wall clock, and twelve no more than eight.
+- The .ci/run of commit fdcc30e took 7465 s on 8 cores of a slower machine, over the 7200 s at which CI stops a run. Its log gives 5920 s for pritone's spec check and 1502 s for its faults check. signoff gives each fault of a configuration an equal share of the cores it was given, two of eight for pritone's three faults, so the load-length fault reran the model bench at its three corners two at a time, about 750 s each, with most cores idle. `make check` now gives each configuration its cores rounded up to a multiple of its fault count, nine for pritone, so those three corners run at once. In the .ci/run of commit 19d3fc9 on the same machine the faults check took 657 s and the spec check 5234 s, with the same iterations and timepoints in every bench, and the whole run 5930 s.
+- Measured on copies of a trim run folder (the first 4 us of the trim at tt, 2026-12-26): one run alone takes 29 s, and each of eight at once 38 to 45 s. A plain compute loop runs eight at once as fast as one, so the runs slow each other through memory rather than cores (`showmod` lists one PSP model card for each kit transistor). Nine at once finished 4 to 8% more runs an hour than eight, by the wall clock, and twelve no more than eight.
 - On that machine the tone took 51 of its 60 minutes and each ring about 77 of its 100, so a slightly slower machine would have stopped them. Their time-outs are now 100 and 150 minutes; the work of each run is unchanged.
 - Glibc's huge-page malloc (GLIBC_TUNABLES=glibc.malloc.hugetlb=1) made no difference to eight runs at once (42.0 s each with and without, four batches of each), so it is not used.
 
